@@ -35,7 +35,7 @@ xbthr    s_thr    vssd vssd vddd vddd thr    sky130_fd_sc_hd__buf_2
 xithr    thr      vssd vssd vddd vddd thrb   sky130_fd_sc_hd__inv_2
 xbfire   s_fire   vssd vssd vddd vddd fire   sky130_fd_sc_hd__buf_2
 xbcmpclk s_cmpclk vssd vssd vddd vddd cmpclk sky130_fd_sc_hd__buf_2
-xbp256    s_p256  vssd vssd vddd vddd cp256  sky130_fd_sc_hd__buf_2
+xbp256    s_p256  vssd vssd vddd vddd cp256  sky130_fd_sc_hd__buf_4
 xbp128    s_p128  vssd vssd vddd vddd cp128  sky130_fd_sc_hd__buf_2
 xbp64a    s_p64a  vssd vssd vddd vddd cp64a  sky130_fd_sc_hd__buf_2
 xbp64b    s_p64b  vssd vssd vddd vddd cp64b  sky130_fd_sc_hd__buf_2
@@ -45,7 +45,7 @@ xbp8      s_p8    vssd vssd vddd vddd cp8    sky130_fd_sc_hd__buf_2
 xbp4      s_p4    vssd vssd vddd vddd cp4    sky130_fd_sc_hd__buf_2
 xbp2      s_p2    vssd vssd vddd vddd cp2    sky130_fd_sc_hd__buf_2
 xbp1      s_p1    vssd vssd vddd vddd cp1    sky130_fd_sc_hd__buf_2
-xbn256    s_n256  vssd vssd vddd vddd cn256  sky130_fd_sc_hd__buf_2
+xbn256    s_n256  vssd vssd vddd vddd cn256  sky130_fd_sc_hd__buf_4
 xbn128    s_n128  vssd vssd vddd vddd cn128  sky130_fd_sc_hd__buf_2
 xbn64a    s_n64a  vssd vssd vddd vddd cn64a  sky130_fd_sc_hd__buf_2
 xbn64b    s_n64b  vssd vssd vddd vddd cn64b  sky130_fd_sc_hd__buf_2

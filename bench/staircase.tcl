@@ -1,0 +1,196 @@
+# ==============================================================================
+# staircase.tcl   whole-converter staircase on transistors from reset
+# ==============================================================================
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts measure.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF} {
+    if {![info exists env($name)]} { puts stderr "staircase: $name is not set"; exit 1 }
+}
+set dir   $env(SIGNOFF_DIR)
+set vdd   $env(SIGNOFF_VDD)
+set vref  $env(SIGNOFF_VREF)
+set cosim [file join $root build cosim texsar_cosim.inc]
+if {![file exists $cosim]} { puts stderr "staircase: no $cosim, run make cosim first"; exit 1 }
+
+# timing
+set period     [expr {1e3 / 60.0}]
+set first_edge 10.0
+set release    50.0
+set start      [expr {$first_edge + 5 * $period}]
+set conversion [expr {12 * $period}]
+
+# levels
+# Differential levels in LSB of the nominal attenuation 0.855. The reset phase
+# holds the far end of the full scale, and the first level is repeated last.
+set lsb_nominal [expr {0.855 * $vref / 512.0}]
+set reset_level 480
+set levels {-470 -266 -246 -14 11 130 246 266 470 -470}
+set common 0.9
+set stop [expr {$start + [llength $levels] * $conversion + $period}]
+
+proc input_pwl {levels reset_level sign} {
+    upvar common common lsb_nominal lsb release release start start conversion conversion
+    set value [expr {$common + $sign * 0.5 * $reset_level * $lsb}]
+    set points [list 0 $value]
+    set previous $value
+    set index 0
+    foreach level $levels {
+        # step during the hold after the previous sampling instant
+        set time [expr {$index == 0 ? $release : $start + ($index - 1) * $conversion + 40.0}]
+        set value [expr {$common + $sign * 0.5 * $level * $lsb}]
+        lappend points [format %.4fn $time] $previous [format %.4fn [expr {$time + 1.0}]] $value
+        set previous $value
+        incr index
+    }
+    return "pwl([join $points])"
+}
+
+# deck
+set deck [file join $dir staircase.spice]
+set channel [open $deck w]
+puts $channel "* staircase of the whole converter
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include [file join $root circuits texsar_core.spice]
+.include $cosim
+.include [file join $root bench sequencer_bridges.spice]
+
+* supplies, ramped from 0 V so that the bootstrap capacitors start empty
+vdda   vdda   0 pwl(0 0 5n {vdd})
+vddd   vddd   0 pwl(0 0 5n {vdd})
+vssa   vssa   0 0
+vssd   vssd   0 0
+vrefs  vref_src 0 pwl(0 0 5n {vref})
+rref   vref_src vref_wire 1
+lref   vref_wire vref 1n
+
+* clock and reset
+vclks  clk_src 0 pulse(0 {vdd} [format %.4fn [expr {$first_edge - 0.1}]] 0.2n 0.2n [format %.4fn [expr {$period / 2 - 0.2}]] [format %.4fn $period])
+rclk   clk_src clk 50
+vrsts  rst_src 0 pwl(0 0 [format %.4fn $release] 0 [format %.4fn [expr {$release + 0.2}]] {vdd})
+rrst   rst_src rst_n 50
+
+* inputs through the source impedance
+vinps  vinp_src 0 [input_pwl $levels $reset_level 1]
+rinp   vinp_src vinp 50
+cinp   vinp 0 2p
+vinns  vinn_src 0 [input_pwl $levels $reset_level -1]
+rinn   vinn_src vinn 50
+cinn   vinn 0 2p
+
+xcore vinp vinn vref clk rst_n vdda vssa vddd vssd s_clk s_rstn
++ s_sample s_thr s_fire s_cmpclk
++ s_p256 s_p128 s_p64a s_p64b s_p32 s_p16 s_p8 s_p4 s_p2 s_p1
++ s_n256 s_n128 s_n64a s_n64b s_n32 s_n16 s_n8 s_n4 s_n2 s_n1
++ q_cmpp q_cmpn q_flashh q_flashz q_flashl texsar_core
+
+.control
+set num_threads=1
+save v(clk) v(xcore.cmpclk) v(xcore.cmpp) v(xcore.cmpn) v(xcore.topp) v(xcore.topn) v(vref)
++ v(xcore.sample) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
++ i(vdda) i(vrefs)
+tran 0.05n [format %.4fn $stop]
+set wr_singlescale
+set wr_vecnames=0
+wrdata [file join $dir staircase.dat] v(clk) v(xcore.cmpclk) v(xcore.cmpp) v(xcore.cmpn) v(xcore.topp) v(xcore.topn) v(vref) v(xcore.sample) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vdda) i(vrefs)
+.endc
+.end"
+close $channel
+
+set log [file join $dir staircase.log]
+if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    puts stderr "staircase: ngspice failed: $message"
+}
+set names {clk cmpclk cmpp cmpn topp topn vref sample dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ivdda ivref}
+if {[catch {set table [measure::read_table [file join $dir staircase.dat] $names]} message]} {
+    puts stderr "staircase: $message"
+    exit 1
+}
+set time [dict get $table time]
+proc wave {name} { upvar table table; return [dict get $table $name] }
+set half [expr {$vdd / 2.0}]
+
+# codes
+# A code stands on dout while dvalid is high, in cycle 0 of the next conversion.
+set codes {}
+for {set m 0} {$m < [llength $levels]} {incr m} {
+    set when [expr {($start + ($m + 1) * $conversion + 0.5 * $period) * 1e-9}]
+    if {[measure::value_at $time [wave dvalid] $when] < $half} {
+        puts stderr "staircase: no dvalid for conversion $m"
+        exit 1
+    }
+    set bits [lmap bit {dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0} {measure::value_at $time [wave $bit] $when}]
+    lappend codes [measure::code $bits $half]
+}
+set volts [lmap level $levels {expr {$level * $lsb_nominal}}]
+set inl [measure::inl $volts $codes]
+lassign [measure::best_fit $volts $codes] slope offset
+set lsb [expr {1.0 / $slope}]
+
+# comparison cycles
+# Each comparison k is timed from the clock edge that updated the DAC to the
+# first comparator output crossing half the supply after its clock rose.
+# Settling is judged by how far the top-plate difference moved over the 2 ns
+# before the firing edge. The comparator kicks the plates back once it fires,
+# so no later value is a clean reference, and for settling time constants up
+# to 2.9 ns the 2 ns change bounds the error still left at the firing edge.
+set cycle_worst 0.0
+set conversion_worst 0.0
+set settle_worst 0.0
+set vref_lowest 1e9
+set undecided 0
+for {set m 0} {$m < [llength $levels]} {incr m} {
+    set begin [expr {$start + $m * $conversion}]
+    set last_decision 0.0
+    for {set k 1} {$k <= 9} {incr k} {
+        set update [expr {($begin + (2 + $k) * $period) * 1e-9}]
+        set fire   [measure::first_crossing $time [wave cmpclk] $half rise [expr {$update + 1e-9}]]
+        if {$fire eq "" || $fire > $update + $period * 1e-9} {
+            puts stderr "staircase: comparator clock missing in conversion $m, comparison $k"
+            exit 1
+        }
+        set register [expr {$update + $period * 1e-9}]
+        set up   [measure::first_crossing $time [wave cmpp] $half rise $fire $register]
+        set down [measure::first_crossing $time [wave cmpn] $half rise $fire $register]
+        set decided [lsort -real [concat $up $down]]
+        if {[llength $decided] == 0} {
+            incr undecided
+            set cycle [expr {1e99}]
+        } else {
+            set cycle [expr {([lindex $decided 0] - $update) * 1e9}]
+            set last_decision [lindex $decided 0]
+        }
+        set at_fire [expr {[measure::value_at $time [wave topp] $fire] - [measure::value_at $time [wave topn] $fire]}]
+        set before  [expr {$fire - 2e-9}]
+        set at_before [expr {[measure::value_at $time [wave topp] $before] - [measure::value_at $time [wave topn] $before]}]
+        set settle [expr {abs($at_fire - $at_before) / $lsb}]
+        if {$settle > 0.5} { set cycle [expr {1e99}] }
+        set settle_worst [expr {max($settle_worst, $settle)}]
+        set cycle_worst  [expr {max($cycle_worst, $cycle)}]
+        set vref_lowest  [expr {min($vref_lowest, [measure::value_at $time [wave vref] $fire])}]
+    }
+    set sampling [expr {($begin) * 1e-9}]
+    if {$last_decision == 0.0} {
+        set conversion_worst 1e99
+    } else {
+        set conversion_worst [expr {max($conversion_worst, ($last_decision - $sampling) * 1e9)}]
+    }
+}
+
+# power over whole conversions
+set from [expr {$start * 1e-9}]
+set to   [expr {($start + [llength $levels] * $conversion) * 1e-9}]
+set power [expr {-($vdd * [measure::average $time [wave ivdda] $from $to] + $vref * [measure::average $time [wave ivref] $from $to]) * 1e6}]
+
+# figures
+puts "staircase codes: [join $codes]"
+puts "inl_lsb = [format %.3f $inl]"
+puts "lsb_mv = [format %.4f [expr {$lsb * 1e3}]]"
+puts "cycle_ns = [format %.3f $cycle_worst]"
+puts "conversion_ns = [format %.3f $conversion_worst]"
+puts "undecided = $undecided"
+puts "settle_error_lsb = [format %.3f $settle_worst]"
+puts "vref_lowest_v = [format %.4f $vref_lowest]"
+puts "power_uw = [format %.2f $power]"

@@ -1,0 +1,143 @@
+# ==============================================================================
+# measure.tcl   waveform and code measurements of the benches
+# ==============================================================================
+
+namespace eval measure {}
+
+# table from wrdata
+# wrdata with wr_singlescale writes one time column and then one column a
+# vector. Every row must hold that many numbers.
+proc measure::read_table {path names} {
+    if {![file exists $path]} { error "no waveform file $path" }
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    set columns [expr {[llength $names] + 1}]
+    set table [dict create time {}]
+    foreach name $names { dict set table $name {} }
+    set rows 0
+    foreach line [split $text \n] {
+        if {[string trim $line] eq ""} continue
+        if {[llength $line] != $columns} { error "row [expr {$rows + 1}] of $path has [llength $line] columns, not $columns" }
+        foreach value $line {
+            if {![string is double -strict $value]} { error "row [expr {$rows + 1}] of $path holds '$value'" }
+        }
+        dict lappend table time [lindex $line 0]
+        foreach name $names value [lrange $line 1 end] { dict lappend table $name $value }
+        incr rows
+    }
+    if {$rows < 2} { error "$path holds $rows rows" }
+    return $table
+}
+
+# value at a time, linear between samples
+proc measure::value_at {times values time} {
+    set count [llength $times]
+    if {$time < [lindex $times 0] || $time > [lindex $times end]} {
+        error "time $time lies outside the waveform"
+    }
+    set low 0
+    set high [expr {$count - 1}]
+    while {$high - $low > 1} {
+        set middle [expr {($low + $high) / 2}]
+        if {[lindex $times $middle] <= $time} { set low $middle } else { set high $middle }
+    }
+    set t0 [lindex $times $low]
+    set t1 [lindex $times $high]
+    set v0 [lindex $values $low]
+    set v1 [lindex $values $high]
+    if {$t1 == $t0} { return $v1 }
+    return [expr {$v0 + ($v1 - $v0) * ($time - $t0) / ($t1 - $t0)}]
+}
+
+# crossings of a level in one direction (rise or fall), as interpolated times
+proc measure::crossings {times values level direction {from -1e99} {to 1e99}} {
+    if {$direction ni {rise fall}} { error "direction must be rise or fall, not $direction" }
+    set found {}
+    set previous_time [lindex $times 0]
+    set previous [lindex $values 0]
+    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
+        set up   [expr {$previous < $level && $value >= $level}]
+        set down [expr {$previous > $level && $value <= $level}]
+        if {($direction eq "rise" && $up) || ($direction eq "fall" && $down)} {
+            set crossing [expr {$previous_time + ($level - $previous) * ($time - $previous_time) / ($value - $previous)}]
+            if {$crossing >= $from && $crossing <= $to} { lappend found $crossing }
+        }
+        set previous_time $time
+        set previous $value
+    }
+    return $found
+}
+
+# first crossing after a time, or an empty string
+proc measure::first_crossing {times values level direction from {to 1e99}} {
+    return [lindex [crossings $times $values $level $direction $from $to] 0]
+}
+
+# least-squares line through points
+proc measure::best_fit {xs ys} {
+    set count [llength $xs]
+    if {$count < 2 || $count != [llength $ys]} { error "best_fit needs two or more equal-length lists" }
+    set sx 0.0; set sy 0.0; set sxx 0.0; set sxy 0.0
+    foreach x $xs y $ys {
+        set sx  [expr {$sx + $x}]
+        set sy  [expr {$sy + $y}]
+        set sxx [expr {$sxx + $x * $x}]
+        set sxy [expr {$sxy + $x * $y}]
+    }
+    set denominator [expr {$count * $sxx - $sx * $sx}]
+    if {$denominator == 0} { error "best_fit: all x values are equal" }
+    set slope [expr {($count * $sxy - $sx * $sy) / $denominator}]
+    set offset [expr {($sy - $slope * $sx) / $count}]
+    return [list $slope $offset]
+}
+
+# largest distance of a code from the best-fit line, in codes
+proc measure::inl {levels codes} {
+    lassign [best_fit $levels $codes] slope offset
+    set worst 0.0
+    foreach level $levels code $codes {
+        set distance [expr {abs($code - ($slope * $level + $offset))}]
+        if {$distance > $worst} { set worst $distance }
+    }
+    return $worst
+}
+
+# code from bit voltages, highest bit first
+proc measure::code {bits threshold} {
+    set code 0
+    foreach bit $bits { set code [expr {2 * $code + ($bit > $threshold)}] }
+    return $code
+}
+
+# average of a waveform between two times, by trapezoids
+proc measure::average {times values from to} {
+    if {$to <= $from} { error "average: empty interval $from to $to" }
+    set area 0.0
+    set t0 $from
+    set v0 [value_at $times $values $from]
+    foreach time $times value $values {
+        if {$time <= $from} continue
+        if {$time >= $to} break
+        set area [expr {$area + 0.5 * ($v0 + $value) * ($time - $t0)}]
+        set t0 $time
+        set v0 $value
+    }
+    set v1 [value_at $times $values $to]
+    set area [expr {$area + 0.5 * ($v0 + $v1) * ($to - $t0)}]
+    return [expr {$area / ($to - $from)}]
+}
+
+# largest of a list, with the index where it stands
+proc measure::worst {values} {
+    if {[llength $values] == 0} { error "worst: no values" }
+    set index 0
+    set largest [lindex $values 0]
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        if {[lindex $values $i] > $largest} {
+            set largest [lindex $values $i]
+            set index $i
+        }
+    }
+    return [list $largest $index]
+}

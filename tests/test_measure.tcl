@@ -1,0 +1,107 @@
+# ==============================================================================
+# test_measure.tcl   known answers for the bench measurements
+# ==============================================================================
+
+source [file join [file dirname [info script]] .. scripts measure.tcl]
+
+proc close_to {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance}
+}
+
+# best-fit line
+test best_fit_known_line {
+    lassign [measure::best_fit {0 1 2 3} {2 5 8 11}] slope offset
+    expr {[close_to $slope 3.0 1e-9] && [close_to $offset 2.0 1e-9]}
+}
+test best_fit_needs_points {
+    expect_error {measure::best_fit {1} {2}}
+}
+
+# INL
+# One code 2 high in the middle of a line: the fit moves by a fifth of it.
+test inl_single_bump {
+    set value [measure::inl {0 1 2 3 4} {0 1 4 3 4}]
+    close_to $value 1.6 1e-9
+}
+test inl_straight_is_zero {
+    close_to [measure::inl {-1 0 1} {10 20 30}] 0.0 1e-9
+}
+
+# crossings
+set ramp_times  {0 1 2 3 4}
+set ramp_values {0 1 2 1 0}
+test rise_crossing {
+    set found [measure::crossings $::ramp_times $::ramp_values 0.5 rise]
+    expr {[llength $found] == 1 && [close_to [lindex $found 0] 0.5 1e-9]}
+}
+test fall_crossing {
+    set found [measure::crossings $::ramp_times $::ramp_values 0.5 fall]
+    expr {[llength $found] == 1 && [close_to [lindex $found 0] 3.5 1e-9]}
+}
+test first_crossing_after {
+    set found [measure::first_crossing $::ramp_times $::ramp_values 1.5 fall 1.0]
+    close_to $found 2.5 1e-9
+}
+test crossing_bad_direction {
+    expect_error {measure::crossings {0 1} {0 1} 0.5 up}
+}
+
+# interpolation
+test value_between_samples {
+    close_to [measure::value_at {0 2} {0 4} 0.5] 1.0 1e-12
+}
+test value_outside_fails {
+    expect_error {measure::value_at {0 1} {0 1} 2}
+}
+
+# average
+# A triangle from 0 to 2 and back averages 1; half of it averages 0.5 to 1.
+test average_triangle {
+    close_to [measure::average $::ramp_times $::ramp_values 0 4] 1.0 1e-9
+}
+test average_part {
+    close_to [measure::average $::ramp_times $::ramp_values 0 1] 0.5 1e-9
+}
+test average_empty_fails {
+    expect_error {measure::average {0 1} {0 1} 1 1}
+}
+
+# code from bits
+test code_msb_first {
+    expr {[measure::code {1.8 0 0 0.1} 0.9] == 8}
+}
+test code_lsb {
+    expr {[measure::code {0 0 0 1.7} 0.9] == 1}
+}
+
+# worst
+test worst_both_orders {
+    expr {[measure::worst {1 5 3}] eq {5 1} && [measure::worst {5 1 3}] eq {5 0} && [measure::worst {3 1 5}] eq {5 2}}
+}
+
+# waveform files
+test table_missing_fails {
+    expect_error {measure::read_table /nonexistent/texsar.dat {a}}
+}
+test table_garbled_fails {
+    set path [file join $::scratch garbled.dat]
+    set channel [open $path w]
+    puts $channel "0 1\n1e-9 abc"
+    close $channel
+    expect_error {measure::read_table $path {a}}
+}
+test table_short_row_fails {
+    set path [file join $::scratch short.dat]
+    set channel [open $path w]
+    puts $channel "0 1 2\n1e-9 2"
+    close $channel
+    expect_error {measure::read_table $path {a b}}
+}
+test table_reads_columns {
+    set path [file join $::scratch good.dat]
+    set channel [open $path w]
+    puts $channel "0 1 2\n1e-9 3 4"
+    close $channel
+    set table [measure::read_table $path {a b}]
+    expr {[dict get $table b] eq {2 4} && [dict get $table time] eq {0 1e-9}}
+}
