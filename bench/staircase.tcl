@@ -91,7 +91,7 @@ set num_threads=1
 save v(clk) v(xcore.cmpclk) v(xcore.cmpp) v(xcore.cmpn) v(xcore.topp) v(xcore.topn) v(vref)
 + v(xcore.sample) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0)
 + i(vdda) i(vrefs)
-tran 0.05n [format %.4fn $stop]
+tran 0.1n [format %.4fn $stop]
 set wr_singlescale
 set wr_vecnames=0
 wrdata [file join $dir staircase.dat] v(clk) v(xcore.cmpclk) v(xcore.cmpp) v(xcore.cmpn) v(xcore.topp) v(xcore.topn) v(vref) v(xcore.sample) v(dvalid) v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(dout1) v(dout0) i(vdda) i(vrefs)

@@ -1,0 +1,67 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who worked concrete
+cases through it by hand, and a second set of cases came from a later reading
+of the plan and the specification. The table below keeps each fault that held
+for the plan, its severity, the fix and the run or test that covers it. A case
+marked pending is not covered yet and stands in ``signoff/pending``.
+
+1 Findings
+----------
+
+The first eight findings are from the review of the plan. D1 to D3 are from
+the second reading.
+
+==== ======================================= ========== =============================================== =================================================
+ID   Failing case                            Severity   Fix                                             Covered by
+==== ======================================= ========== =============================================== =================================================
+R1   Co-simulation outputs above bit 31      serious    One 7-bit input vector and output vectors of    ``tests/cosim_walk.tcl`` with
+     read wrong bits, because the glue                  24 and 11 bits. scripts/build_cosim.tcl reads   ``tests/cases/cosim_walk.txt``: a one walks
+     tests each bit with a 32-bit shift.                the port order from the headers that vlnggen    through every code bit, every output toggles,
+                                                        writes and refuses a port over 32 bits.         and 346 samples agree with Icarus.
+R2   The models configuration judges no     serious    The CDAC gets its own analog configuration      pending (layout)
+     layout, so DRC, LVS and the layout                 once it is drawn.
+     fault have nothing to trip.
+R3   The bootstrap discharge path sees      serious    The discharge device under the boosted gate     project row ``sampler_device_voltage``
+     about 2.2 V on a 1.8 V device.                     and the boot-to-gate pass device are            (met at tt and ss_cold, 2.038 V at ff_hot,
+                                                        thick-oxide.                                    pending)
+R4   The first conversion after reset is    serious    Reset holds the converter (switches open,       the staircase starts in reset from 0 V
+     wrong if reset returns to cycle 0                  boosted gates low, comparators reset, plates    supplies with the input at the far end and
+     with an empty bootstrap capacitor.                 at vref). See section 2 for the start edge.     repeats its first level last (both 52 at tt);
+                                                                                                        the Icarus reset test of the logic bench
+R5   A ramp flash bench needs about an      serious    Bisection within one run, 7 steps from          bench ``flash``; the agreement run against a
+     hour a sample.                                     32 mV down to 0.5 mV, one flash cycle each.     slow ramp is pending
+R6   A flash bench of the slices alone      serious    The flash bench holds three copies of the       the three flash rows; the diagnostic run with
+     measures skew that the converter                   front end (sampler, CDAC, drivers, all three    the slave opened early is pending
+     does not have and no attenuation.                  slices and the main comparator) and takes the
+                                                        error against a C256 step in the same run.
+R7   Extraction time, and a fault in C16    serious    Budget CI at 60 minutes once drawn. The model   fault ``preamp_pair_swapped`` fails the noise
+     that moves nothing once the array                  fault is the preamp input pair with W and L     row (807 uV rms at tt); its effect on the
+     is extracted.                                      exchanged.                                      model's SNDR is pending (model)
+R8   Unit capacitor and vref decoupling     moderate   Loads sized at 11.24 fF, 200 pF of MOS          staircase ``settle_error_lsb`` and
+     sized on wrong values.                             decoupling, drivers judged by the top-plate     ``vref_lowest_v`` at every firing edge
+                                                        error at the firing edge.
+D1   Routed delays between the sequencer    serious    The staircase runs with a 0.3 ns register       pending (flow): the interface constraints and
+     and the DAC are not simulated, and                 delay, 0.1 ns bridges and real buffers. The     the routed worst-case delays in the staircase
+     a 4 ns routed path leaves C64a 2.4                 flow is to constrain 1.0 ns to the DAC          come with the flow
+     LSB off at comparison 2.                           controls and the half-cycle comparator paths.
+D2   The main comparator offset is never    serious    Bench ``comparator_offset`` finds the offset    project rows ``comparator_offset_c1``,
+     run under mismatch, though the error               by bisection at the common modes of             ``_c2`` and ``_c9``, 30 samples at every corner
+     budget rests on it.                                comparisons 1, 2 and 9.
+D3   The model cannot see sampler           serious    The model is to take the sampling error of      pending (model)
+     distortion at 2.4 MHz.                             the transistor sampler on a coherent 2.4 MHz
+                                                        sine at every corner before its SNDR.
+==== ======================================= ========== =============================================== =================================================
+
+2 Departures from the plan
+--------------------------
+
+The first conversion after reset starts on the third rising edge after
+``rst_n`` rises, not the second. No flop reads the first synchroniser stage,
+so the sequencer first sees the release one edge after the second stage does.
+The bootstrap capacitors charge for at least 50 ns as a result.
+
+The bottom-plate pull-ups are sized with their groups (48 um for C256). The
+plan sized them only to restore a plate in the track phase, but in monotonic
+switching every held plate carries the charge of each step.
