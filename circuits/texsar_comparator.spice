@@ -25,8 +25,8 @@ xm4  xp   clkb vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 
 * latch tail and inputs
 xm5  ltail clk  vssa vssa sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ minimum L for fast regeneration
-xm6  sn   xn   ltail vssa sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ regular threshold, so the preamp gains about 8 before the latch fires
-xm7  sp   xp   ltail vssa sky130_fd_pr__nfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm6  sn   xn   ltail vssa sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ 1 um2, its offset no longer dominates once divided by the preamp gain
+xm7  sp   xp   ltail vssa sky130_fd_pr__nfet_01v8 w=2.0 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * cross-coupled pair
 xm8  onb  opb  sn   vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

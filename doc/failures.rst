@@ -74,3 +74,61 @@ Figures are from the schematic at tt unless a corner is named.
    the firing edge. In monotonic switching the held plates carry the charge
    of every step, so each pull-up is now sized with its group
    (48 um for C256, scaled down by weight), and C64a recovers in about 2 ns.
+
+4 Flash slice
+-------------
+
+4.1 Slave gate that did not track at ss_cold
+   The first slave gate used regular-threshold devices of 0.84 um. At 0.85 V,
+   1.62 V and -40 C both devices sit near threshold and the gate measures about
+   1 Mohm, so once every bisection step began with a step in the input the
+   ss_cold thresholds moved to 512.8 and 127.5 mV. The slave gate now uses
+   low-threshold devices, and every step of the slice bench starts from the far
+   side of the threshold so that tracking is exercised.
+
+4.2 Slave gate width against parasitic and skew
+   A 4 um low-threshold gate brought the slave error at ss_cold to -7.0 mV but
+   put 9.7% of parasitic on the 18-unit array. The 2 um gate kept gives 6.55%
+   and -19.7 mV. Both figures are from the slice bench, and the choice is open
+   until the whole flash bench runs under mismatch at every corner.
+
+4.3 Bench master with a dead zone
+   A 1.8 V transmission gate as the slice bench's stand-in master had the same
+   dead zone at ss_cold. It was replaced by a thick-oxide nfet on a 5 V pulse.
+
+5 Benches
+---------
+
+5.1 Staircase codes moved by the time step
+   With the time step opened from 0.05 ns to 0.2 ns to save run time, four of
+   the ten staircase codes moved by one and the INL at tt rose from 0.40 to
+   1.52 LSB. The top plates hold charge to about 0.1 LSB, which is below the
+   default relative tolerance at the coarser step. At 0.1 ns the codes equal
+   those at 0.05 ns, and the run takes 4.8 minutes instead of 8.2.
+
+5.2 Flash bench state lost between runs
+   Each ``tran`` opens a new plot, and the bisection's vectors of the earlier
+   plot were no longer found, so every step after the first failed. The search
+   state is now kept in ngspice variables. Trial levels move the sine sources
+   with ``alter``, because ``alterparam`` with ``reset`` read the whole netlist
+   again at every step.
+
+3.2 Held plates too slow at ss_cold
+   The first whole run at ss_cold left the top plates 11.6 LSB from their final
+   value at the first firing edge after the flash step, so every conversion
+   failed the cycle-time rule there. The held-plate pull-up pfets have 1.1 V of
+   gate drive from vref, and at ss and -40 C that leaves little overdrive, so
+   the plates kicked down by about 1 V recovered with a tail of about 3 ns.
+   An nfet pull-up beside each pfet, gated from vdda through a local inverter,
+   brought the error to 2.6 LSB. Tripling every pfet instead (144 um for C256)
+   brought it to 0.01 LSB with or without the nfets, so only the wider pfets
+   were kept.
+
+2.5 Offset over its budget at ff_hot
+   The first mismatch run of the offset bench at every corner gave 25.2, 26.3
+   and 28.0 mV at 3 sigma at ff_hot (comparisons 1, 2 and 9), against +-25 mV.
+   The latch input pair of 2/0.15 um dominated, because at 105 C the
+   preamplifier integrates for only about 0.6 ns and gains less in front of
+   it. The pair is now 2/0.5 um, which gives 19.5 mV at ff_hot and 18.7 mV at
+   ss_cold, and the decision at 0.9 mV and ss_cold takes 3.45 ns instead of
+   3.28 ns.

@@ -1,0 +1,49 @@
+Error budget
+============
+
+The flash resolves the two leading bits at the sampling instant, and the
+redundant second comparison of weight 128 corrects any flash or first-decision
+error that stays within the error tolerance region of +-64 LSB. With the
+nominal attenuation of 0.855 that region is +-117 mV at the input. The table
+below splits it among the errors that move a flash decision against the SAR.
+Random terms are taken at 3 sigma and added linearly, so the sum is a worst
+case.
+
+1 Split of the tolerance region
+-------------------------------
+
+The measured column gives the first figure of each line on the schematic, with
+the run that made it. Where a corner is not named the figure is at tt.
+
+============================================ ======== ======== ===========================================================
+Contribution                                 Budget   Budget   First measured figure
+                                             (mV)     (LSB)
+============================================ ======== ======== ===========================================================
+flash threshold error: offset, attenuation   60       32.6     nominal -17.6 mV (+aVref/2), 0.0 mV (zero), +19.4 mV
+error and sampling skew                                        (-aVref/2), from ``signoff sim ... flash --corner tt
+                                                               --samples 0``; the zero slice alone spreads 26.5 mV at
+                                                               3 sigma over 30 samples of the slice bench
+main comparator offset                       25       13.6     +-20.4 mV at 3 sigma over 30 samples at 0.37 V common
+                                                               mode, bench ``comparator_offset`` at tt
+DAC and reference settling at comparison 1   10       5.4      0.08 LSB (0.15 mV) of top-plate movement over the 2 ns
+                                                               before any firing edge, staircase at tt
+comparator noise, 3 x 0.5 mV                 1.5      0.8      3 x 0.244 mV, bench ``noise`` at tt and 105 C (an
+                                                               estimate from .noise)
+margin                                       20.5     11.1
+total                                        117      64
+============================================ ======== ======== ===========================================================
+
+2 Notes
+-------
+
+The attenuation error of the +-aVref/2 thresholds is systematic. The flash
+top plate carries a parasitic of about 6.5% of its 18-unit array (slave gate
+junctions, the StrongARM input pair and wiring) against about 1.6% on the main
+array (an attenuation of 0.875 from the C256 step of the flash bench), so both
+outer thresholds sit about 18 mV inside their ideal places. It
+uses a third of the line's budget before offset and skew are added.
+
+The settling figure bounds the error left at the firing edge for settling
+time constants up to 2.9 ns, which covers the bottom-plate drivers and the
+reference loop. It does not include the comparator kickback that follows the
+firing edge, because that acts after the decision has started.
