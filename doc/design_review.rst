@@ -30,8 +30,9 @@ R4   The first conversion after reset is    serious    Reset holds the converter
      wrong if reset returns to cycle 0                  boosted gates low, comparators reset, plates    supplies with the input at the far end and
      with an empty bootstrap capacitor.                 at vref). See section 2 for the start edge.     repeats its first level last (both 52 at tt);
                                                                                                         the Icarus reset test of the logic bench
-R5   A ramp flash bench needs about an      serious    Bisection within one run, 7 steps from          bench ``flash``; the agreement run against a
-     hour a sample.                                     32 mV down to 0.5 mV, one flash cycle each.     slow ramp is pending
+R5   A ramp flash bench needs about an      serious    Bisection within one run, 7 steps from          bench ``flash`` (about 90 s of CPU a sample,
+     hour a sample.                                     32 mV down to 0.5 mV, one flash cycle each.     not 30 s); the agreement run against a slow
+                                                                                                        ramp is pending
 R6   A flash bench of the slices alone      serious    The flash bench holds three copies of the       the three flash rows; the diagnostic run with
      measures skew that the converter                   front end (sampler, CDAC, drivers, all three    the slave opened early is pending
      does not have and no attenuation.                  slices and the main comparator) and takes the
