@@ -38,11 +38,29 @@ every line between the sequencer and the analog blocks. The sequencer in
 
 ## 2 Results
 
-The table below gives the figures of the sign-off run named in each row. Every
-figure is from the schematic with estimated wire loads, since no block is drawn
-yet, and none is from the model, which is not built yet.
+The table below gives the figures of one sign-off run. Every analog figure is
+from the schematic with estimated wire loads, since no block is drawn yet, and
+none is from the model, which is not built yet.
 
-RESULTS_TABLE
+The figures come from `signoff run signoff/texsar.toml` in `.ci/run` on a
+clean clone of commit 327a709. Flash and offset figures are the worse end of
+mean +- 3 sigma over 30 fixed-seed mismatch samples.
+
+| Parameter | tt | ss_cold | ff_hot | Limit | Source |
+|---|---|---|---|---|---|
+| staircase INL, 10 levels | 0.40 LSB | 0.45 LSB | 1.20 LSB | 1.5 LSB at tt, 3 LSB | schematic |
+| comparison cycle | 10.4 ns | 12.2 ns | 9.9 ns | 16.7 ns | schematic |
+| conversion | 193.7 ns | 195.3 ns | 193.3 ns | 200 ns | schematic |
+| flash error, -aVref/2 | 48.8 mV | 45.1 mV | 51.5 mV | +-60 mV | schematic, mismatch |
+| flash error, zero | 29.5 mV | 49.7 mV | 29.6 mV | +-60 mV | schematic, mismatch |
+| flash error, +aVref/2 | -44.4 mV | -38.6 mV | -50.7 mV | +-60 mV | schematic, mismatch |
+| comparator noise at 105 C (estimate from .noise) | 224 uV rms | 192 uV rms | 261 uV rms | 500 uV rms | schematic |
+| power, 5 MS/s | 60.0 uW | | | 250 uW at tt | schematic |
+| main comparator offset, comparison 9 | 18.3 mV | 18.7 mV | 19.5 mV | +-25 mV (project row) | schematic, mismatch |
+| sampler device voltage | 1.86 V | 1.69 V | 2.04 V (not met) | 1.98 V (project row) | schematic |
+| sequencer outputs unknown after reset | 0 | | | 0 | RTL in Icarus |
+| SNDR, model agreement, DNL, SFDR | not built | | | 56 dB, 2 LSB, 0.5 LSB, 68 dB | model |
+| routed sequencer violations and slack | not built | | | 0, 0 ns | flow |
 
 Rows not met, and parts not built yet, stand in `signoff/pending` with their
 reasons. `doc/` holds the design review, the error budget and the design
