@@ -1,17 +1,16 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who worked concrete
-cases through it by hand, and a second set of cases came from a later reading
-of the plan and the specification. The table below keeps each fault that held
-for the plan, its severity, the fix and the run or test that covers it. A case
-marked pending is not covered yet and stands in ``signoff/pending``.
+Each fault below was shown on the plan by a concrete failing case, worked by
+hand before design work or in a later reading of the plan and the
+specification. The table keeps each fault that held for the plan, its
+severity, the fix and the run or test that covers it. A case marked pending is
+not covered yet and stands in ``signoff/pending``.
 
 1 Findings
 ----------
 
-The first eight findings are from the review of the plan. D1 to D3 are from
-the second reading.
+R1 to R8 were found before design work, and D1 to D3 in the later reading.
 
 ==== ======================================= ========== =============================================== =================================================
 ID   Failing case                            Severity   Fix                                             Covered by
