@@ -167,9 +167,13 @@ for {set m 0} {$m < [llength $levels]} {incr m} {
         set at_before [expr {[measure::value_at $time [wave topp] $before] - [measure::value_at $time [wave topn] $before]}]
         set settle [expr {abs($at_fire - $at_before) / $lsb}]
         if {$settle > 0.5} { set cycle [expr {1e99}] }
+        set vref_fire [measure::value_at $time [wave vref] $fire]
+        set cycle_text [expr {$cycle > 1e90 ? "failed" : [format "%.3f ns" $cycle]}]
+        puts [format "conversion %d comparison %d: vref %.4f V, top-plate change %.3f LSB, cycle %s" \
+            $m $k $vref_fire $settle $cycle_text]
         set settle_worst [expr {max($settle_worst, $settle)}]
         set cycle_worst  [expr {max($cycle_worst, $cycle)}]
-        set vref_lowest  [expr {min($vref_lowest, [measure::value_at $time [wave vref] $fire])}]
+        set vref_lowest  [expr {min($vref_lowest, $vref_fire)}]
     }
     set sampling [expr {($begin) * 1e-9}]
     if {$last_decision == 0.0} {

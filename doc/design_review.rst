@@ -41,7 +41,7 @@ R7   Extraction time, and a fault in C16    serious    Budget CI at 60 minutes o
      is extracted.                                      exchanged.                                      model's SNDR is pending (model)
 R8   Unit capacitor and vref decoupling     moderate   Loads sized at 11.24 fF, 200 pF of MOS          staircase ``settle_error_lsb`` and
      sized on wrong values.                             decoupling, drivers judged by the top-plate     ``vref_lowest_v`` at every firing edge
-                                                        error at the firing edge.
+                                                        error at the firing edge.                       (each edge is also printed in the bench log)
 D1   Routed delays between the sequencer    serious    The staircase runs with a 0.3 ns register       pending (flow): the interface constraints and
      and the DAC are not simulated, and                 delay, 0.1 ns bridges and real buffers. The     the routed worst-case delays in the staircase
      a 4 ns routed path leaves C64a 2.4                 flow is to constrain 1.0 ns to the DAC          come with the flow
