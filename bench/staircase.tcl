@@ -130,58 +130,37 @@ lassign [measure::best_fit $volts $codes] slope offset
 set lsb [expr {1.0 / $slope}]
 
 # comparison cycles
-# Each comparison k is timed from the clock edge that updated the DAC to the
-# first comparator output crossing half the supply after its clock rose.
-# Settling is judged by how far the top-plate difference moved over the 2 ns
-# before the firing edge. The comparator kicks the plates back once it fires,
-# so no later value is a clean reference, and for settling time constants up
-# to 2.9 ns the 2 ns change bounds the error still left at the firing edge.
-set cycle_worst 0.0
-set conversion_worst 0.0
-set settle_worst 0.0
-set vref_lowest 1e9
+set cycles {}
+set settles {}
+set vrefs {}
+set conversions {}
 set undecided 0
 for {set m 0} {$m < [llength $levels]} {incr m} {
     set begin [expr {$start + $m * $conversion}]
-    set last_decision 0.0
     for {set k 1} {$k <= 9} {incr k} {
         set update [expr {($begin + (2 + $k) * $period) * 1e-9}]
-        set fire   [measure::first_crossing $time [wave cmpclk] $half rise [expr {$update + 1e-9}]]
-        if {$fire eq "" || $fire > $update + $period * 1e-9} {
-            puts stderr "staircase: comparator clock missing in conversion $m, comparison $k"
+        if {[catch {measure::comparison $table $update [expr {$period * 1e-9}] $half $lsb} result]} {
+            puts stderr "staircase: conversion $m, comparison $k: $result"
             exit 1
         }
-        set register [expr {$update + $period * 1e-9}]
-        set up   [measure::first_crossing $time [wave cmpp] $half rise $fire $register]
-        set down [measure::first_crossing $time [wave cmpn] $half rise $fire $register]
-        set decided [lsort -real [concat $up $down]]
-        if {[llength $decided] == 0} {
-            incr undecided
-            set cycle [expr {1e99}]
-        } else {
-            set cycle [expr {([lindex $decided 0] - $update) * 1e9}]
-            set last_decision [lindex $decided 0]
-        }
-        set at_fire [expr {[measure::value_at $time [wave topp] $fire] - [measure::value_at $time [wave topn] $fire]}]
-        set before  [expr {$fire - 2e-9}]
-        set at_before [expr {[measure::value_at $time [wave topp] $before] - [measure::value_at $time [wave topn] $before]}]
-        set settle [expr {abs($at_fire - $at_before) / $lsb}]
-        if {$settle > 0.5} { set cycle [expr {1e99}] }
-        set vref_fire [measure::value_at $time [wave vref] $fire]
+        if {[dict get $result decision] eq ""} { incr undecided }
+        set cycle [dict get $result cycle_ns]
+        lappend cycles $cycle
+        lappend settles [dict get $result settle_lsb]
+        lappend vrefs [expr {-[dict get $result vref]}]
         set cycle_text [expr {$cycle > 1e90 ? "failed" : [format "%.3f ns" $cycle]}]
         puts [format "conversion %d comparison %d: vref %.4f V, top-plate change %.3f LSB, cycle %s" \
-            $m $k $vref_fire $settle $cycle_text]
-        set settle_worst [expr {max($settle_worst, $settle)}]
-        set cycle_worst  [expr {max($cycle_worst, $cycle)}]
-        set vref_lowest  [expr {min($vref_lowest, $vref_fire)}]
+            $m $k [dict get $result vref] [dict get $result settle_lsb] $cycle_text]
     }
-    set sampling [expr {($begin) * 1e-9}]
-    if {$last_decision == 0.0} {
-        set conversion_worst 1e99
-    } else {
-        set conversion_worst [expr {max($conversion_worst, ($last_decision - $sampling) * 1e9)}]
-    }
+
+    # The conversion ends with the ninth decision, timed from cycle 0.
+    set last [dict get $result decision]
+    lappend conversions [expr {$last eq "" ? 1e99 : ($last - $begin * 1e-9) * 1e9}]
 }
+set cycle_worst      [lindex [measure::worst $cycles] 0]
+set settle_worst     [lindex [measure::worst $settles] 0]
+set vref_lowest      [expr {-[lindex [measure::worst $vrefs] 0]}]
+set conversion_worst [lindex [measure::worst $conversions] 0]
 
 # power over whole conversions
 set from [expr {$start * 1e-9}]

@@ -6,7 +6,7 @@
 + p256 p128 p64a p64b p32 p16 p8 p4 p2 p1 n256 n128 n64a n64b n32 n16 n8 n4 n2 n1 vref vssa
 
 * p half
-xmnp256   p256  cp256  vssa vssa sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ ron near 250 ohm at ss_cold, 2.9 pF group
+xmnp256   p256  cp256  vssa vssa sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.740 as=1.740 pd=12.58 ps=12.58  $ pulls the 2.9 pF group to ground well inside the half cycle at ss_cold
 xmpp256   p256  cp256  vref vref sky130_fd_pr__pfet_01v8 w=144.0 l=0.15 ad=41.760 as=41.760 pd=288.58 ps=288.58  $ holds the plate at vref while the top plate steps, 1.1 V of gate drive and little overdrive at ss_cold
 xmnp128   p128  cp128  vssa vssa sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.870 as=0.870 pd=6.58 ps=6.58  $ half of C256
 xmpp128   p128  cp128  vref vref sky130_fd_pr__pfet_01v8 w=72.0 l=0.15 ad=20.880 as=20.880 pd=144.58 ps=144.58

@@ -132,3 +132,11 @@ Figures are from the schematic at tt unless a corner is named.
    it. The pair is now 2/0.5 um, which gives 19.5 mV at ff_hot and 18.7 mV at
    ss_cold, and the decision at 0.9 mV and ss_cold takes 3.45 ns instead of
    3.28 ns.
+
+5.3 Conversion time taken from the wrong decision
+   The first staircase bench timed a conversion to its latest decision, so an
+   undecided ninth comparison would have been timed to the eighth and passed.
+   The conversion is now timed to the ninth decision alone and fails without
+   it. The per-comparison measurement moved into scripts/measure.tcl with
+   tests on made-up waveforms, and the worst of each figure is picked by the
+   tested ``measure::worst``. The figures of the tt run did not change.

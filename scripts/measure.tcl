@@ -141,3 +141,42 @@ proc measure::worst {values} {
     }
     return [list $largest $index]
 }
+
+# one SAR comparison
+# The comparison is timed from the clock edge that updated the DAC to the
+# first comparator output crossing half the supply after the comparator clock
+# rose and before the next registering edge. Settling is judged by how far the
+# top-plate difference moved over the 2 ns before the firing edge, because the
+# comparator kicks the plates back once it fires. For settling time constants
+# up to 2.9 ns that change bounds the error still left at the firing edge. A
+# comparison with no decision, or with a plate error over half an LSB, has an
+# infinite cycle time.
+proc measure::comparison {table update period half lsb} {
+    foreach name {time cmpclk cmpp cmpn topp topn vref} {
+        if {![dict exists $table $name]} { error "comparison: no waveform $name" }
+    }
+    set time [dict get $table time]
+    set fire [first_crossing $time [dict get $table cmpclk] $half rise [expr {$update + 1e-9}]]
+    if {$fire eq "" || $fire > $update + $period} {
+        error "comparison: no comparator clock within the cycle after [expr {$update * 1e9}] ns"
+    }
+    set register [expr {$update + $period}]
+    set up   [first_crossing $time [dict get $table cmpp] $half rise $fire $register]
+    set down [first_crossing $time [dict get $table cmpn] $half rise $fire $register]
+    set decided [lsort -real [concat $up $down]]
+    set decision [lindex $decided 0]
+
+    set difference {}
+    foreach at [list $fire [expr {$fire - 2e-9}]] {
+        lappend difference [expr {[value_at $time [dict get $table topp] $at] - [value_at $time [dict get $table topn] $at]}]
+    }
+    set settle [expr {abs([lindex $difference 0] - [lindex $difference 1]) / $lsb}]
+
+    if {$decision eq "" || $settle > 0.5} {
+        set cycle 1e99
+    } else {
+        set cycle [expr {($decision - $update) * 1e9}]
+    }
+    return [dict create fire $fire decision $decision cycle_ns $cycle settle_lsb $settle \
+        vref [value_at $time [dict get $table vref] $fire]]
+}

@@ -105,3 +105,64 @@ test table_reads_columns {
     set table [measure::read_table $path {a b}]
     expr {[dict get $table b] eq {2 4} && [dict get $table time] eq {0 1e-9}}
 }
+
+# INL picks the largest distance wherever it stands
+# A bump of 3 at either end of six points leaves 10/7 after the fit.
+test inl_worst_first_or_last {
+    set first [measure::inl {0 1 2 3 4 5} {3 1 2 3 4 5}]
+    set last  [measure::inl {0 1 2 3 4 5} {0 1 2 3 4 2}]
+    expr {[close_to $first [expr {10.0 / 7}] 1e-9] && [close_to $last [expr {10.0 / 7}] 1e-9]}
+}
+
+# one comparison on made-up waveforms
+# The DAC updates at 2 ns, the comparator clock rises at 10.3 ns and a
+# decision crosses half the supply at 12 ns, so the cycle is 10 ns.
+proc step_wave {times at from to} {
+    lmap t $times {expr {$t < $at ? $from : ($t > $at + 0.2e-9 ? $to : $from + ($to - $from) * ($t - $at) / 0.2e-9)}}
+}
+proc comparison_table {args} {
+    set times {}
+    for {set i 0} {$i <= 600} {incr i} { lappend times [expr {$i * 0.05e-9}] }
+    set table [dict create time $times \
+        cmpclk [step_wave $times 10.2e-9 0 1.8] \
+        cmpp   [step_wave $times 11.9e-9 0 1.8] \
+        cmpn   [lrepeat 601 0.0] \
+        topp   [lmap t $times {expr {$t < 2e-9 ? 0.51 : 0.5 + 0.01 * exp(-($t - 2e-9) / 0.5e-9)}}] \
+        topn   [lrepeat 601 0.4] \
+        vref   [lrepeat 601 1.1]]
+    foreach {name wave} $args { dict set table $name $wave }
+    return $table
+}
+set ::period 16.6667e-9
+
+test comparison_known_cycle {
+    set result [measure::comparison [comparison_table] 2e-9 $::period 0.9 1.8e-3]
+    expr {[close_to [dict get $result cycle_ns] 10.0 0.01] && [dict get $result settle_lsb] < 0.01
+          && [close_to [dict get $result vref] 1.1 1e-9]}
+}
+test comparison_decision_on_n_side {
+    set times [dict get [comparison_table] time]
+    set table [comparison_table cmpp [lrepeat 601 0.0] cmpn [step_wave $times 10.9e-9 0 1.8]]
+    set result [measure::comparison $table 2e-9 $::period 0.9 1.8e-3]
+    close_to [dict get $result cycle_ns] 9.0 0.01
+}
+test comparison_falling_output_is_no_decision {
+    set times [dict get [comparison_table] time]
+    set table [comparison_table cmpp [step_wave $times 11.9e-9 1.8 0]]
+    set result [measure::comparison $table 2e-9 $::period 0.9 1.8e-3]
+    expr {[dict get $result decision] eq "" && [dict get $result cycle_ns] > 1e90}
+}
+test comparison_unsettled_plate_fails {
+    set times [dict get [comparison_table] time]
+    set table [comparison_table topp [lmap t $times {expr {0.5 + 0.2 * exp(-$t / 3e-9)}}]]
+    set result [measure::comparison $table 2e-9 $::period 0.9 1.8e-3]
+    expr {[dict get $result settle_lsb] > 0.5 && [dict get $result cycle_ns] > 1e90}
+}
+test comparison_missing_clock_fails {
+    expect_error {measure::comparison [comparison_table cmpclk [lrepeat 601 0.0]] 2e-9 $::period 0.9 1.8e-3}
+}
+test comparison_missing_wave_fails {
+    set table [comparison_table]
+    dict unset table topn
+    expect_error {measure::comparison $table 2e-9 $::period 0.9 1.8e-3}
+}
