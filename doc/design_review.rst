@@ -37,8 +37,9 @@ R6   A flash bench of the slices alone      serious    The flash bench holds thr
      does not have and no attenuation.                  slices and the main comparator) and takes the
                                                         error against a C256 step in the same run.
 R7   Extraction time, and a fault in C16    serious    Budget CI at 60 minutes once drawn. The model   fault ``preamp_pair_swapped`` fails the noise
-     that moves nothing once the array                  fault is the preamp input pair with W and L     row (807 uV rms at tt); its effect on the
-     is extracted.                                      exchanged.                                      model's SNDR is pending (model)
+     that moves nothing once the array                  fault is the preamp input pair with W and L     row (807 uV rms at tt in a design run of the
+     is extracted.                                      exchanged.                                      noise bench); its effect on the model's SNDR
+                                                                                                        is pending (model)
 R8   Unit capacitor and vref decoupling     moderate   Loads sized at 11.24 fF, 200 pF of MOS          staircase ``settle_error_lsb`` and
      sized on wrong values.                             decoupling, drivers judged by the top-plate     ``vref_lowest_v`` at every firing edge
                                                         error at the firing edge.                       (each edge is also printed in the bench log)

@@ -42,9 +42,11 @@ budget. The measured worst cases add up to 72 mV (51.5 + 19.5 + 0.24 +
 
 The attenuation error of the +-aVref/2 thresholds is systematic. The flash
 top plate carries a parasitic of about 6.5% of its 18-unit array (slave gate
-junctions, the StrongARM input pair and wiring) against about 1.6% on the main
-array (an attenuation of 0.875 from the C256 step of the flash bench), so both
-outer thresholds sit about 18 mV inside their ideal places at tt. That uses a
+junctions, the StrongARM input pair and wiring, from a design run of the
+``flash_slice`` bench at tt) against about 1.6% on the main array (an
+attenuation of 0.875 from the C256 step of the flash bench), so both outer
+thresholds sit about 18 mV inside their ideal places (``signoff sim`` of the
+flash bench at tt without mismatch, -17.6 and +19.4 mV). That uses a
 third of the line's budget before offset and skew are added.
 
 The settling figure bounds the error left at the firing edge for settling

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry gives what failed, the cause and the fix, in the order met.
-Figures are from the schematic at tt unless a corner is named.
+Figures are from design runs on the schematic (``signoff sim`` of the named
+bench, or of the staircase for the whole converter), at tt unless a corner is
+named. CI does not repeat them.
 
 1 Sampler
 ---------
