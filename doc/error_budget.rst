@@ -33,7 +33,7 @@ total                                        117      64
 ============================================ ======== ======== ===========================================================
 
 The figures are from ``signoff run signoff/texsar.toml`` in ``.ci/run`` on a
-clean clone of commit 154d21b, all on the schematic. No line exceeds its
+clean clone of commit 1ea86e0, all on the schematic. No line exceeds its
 budget. The measured worst cases add up to 72 mV (51.5 + 19.5 + 0.24 +
 0.78 mV), which leaves 45 mV of the 117 mV region unused.
 

@@ -43,7 +43,7 @@ from the schematic with estimated wire loads, since no block is drawn yet, and
 none is from the model, which is not built yet.
 
 The figures come from `signoff run signoff/texsar.toml` in `.ci/run` on a
-clean clone of commit 154d21b. Flash and offset figures are the worse end of
+clean clone of commit 1ea86e0. Flash and offset figures are the worse end of
 mean +- 3 sigma over 30 fixed-seed mismatch samples.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Source |
