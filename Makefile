@@ -3,10 +3,13 @@
 # ==============================================================================
 
 CONFIG   := signoff/texsar.toml
+CONFIGS  := $(sort $(filter-out %.limits.toml,$(wildcard signoff/*.toml)))
 COSIM    := build/cosim/texsar_cosim.inc
 RTL      := rtl/texsar_cosim.v rtl/texsar_sequencer.sv
+LAYOUT   := build/layout/texsar_cdac.gds
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim staircase signoff test clean
+.PHONY: all cosim layout plots staircase signoff test clean
 
 all: staircase
 
@@ -16,17 +19,28 @@ cosim: $(COSIM)
 $(COSIM): $(RTL) scripts/build_cosim.tcl
 	tclsh scripts/build_cosim.tcl build/cosim
 
+# drawn CDAC array
+# Magic exits 0 after a Tcl error in a batch script, so the GDS is tested.
+layout: $(LAYOUT)
+
+$(LAYOUT): scripts/cdac_layout.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/cdac_layout.tcl < /dev/null
+	test -s $(LAYOUT)
+
+# picture of the array for the documents
+plots: $(LAYOUT)
+	$(PYTHON_EXE) scripts/cdac_plot.py
+
 # whole converter at the typical corner
-staircase: $(COSIM)
+staircase: $(COSIM) $(LAYOUT)
 	signoff sim $(CONFIG) staircase --corner tt
 
-# every check of the configuration
-signoff: $(COSIM)
-	signoff run $(CONFIG)
+# every check of every configuration
+signoff: $(COSIM) $(LAYOUT)
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-# sign-off run, then the project tests, whose last line is the count
-test: $(COSIM)
-	signoff run $(CONFIG)
+# sign-off runs, then the project tests, whose last line is the count
+test: signoff
 	tclsh tests/run.tcl
 
 clean:

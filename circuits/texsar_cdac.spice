@@ -31,30 +31,4 @@ xcn2   topn n2   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=2   mult=2
 xcn1   topn n1   sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1   mult=1
 xcnd   topn vref sky130_fd_pr__cap_mim_m3_1 w=2 l=2 m=1   mult=1
 
-* wire loads, estimated until drawn
-* The top plates are a met4 grid over about 85 x 85 um a half, taken as 60 fF.
-* Bottom plates are met3 trees to substrate, about 0.1 fF a unit plus 2 fF of feed.
-cwtp  topp vssa 60f
-cwtn  topn vssa 60f
-cwp256 p256 vssa 27.6f
-cwp128 p128 vssa 14.8f
-cwp64a p64a vssa 8.4f
-cwp64b p64b vssa 8.4f
-cwp32  p32  vssa 5.2f
-cwp16  p16  vssa 3.6f
-cwp8   p8   vssa 2.8f
-cwp4   p4   vssa 2.4f
-cwp2   p2   vssa 2.2f
-cwp1   p1   vssa 2.1f
-cwn256 n256 vssa 27.6f
-cwn128 n128 vssa 14.8f
-cwn64a n64a vssa 8.4f
-cwn64b n64b vssa 8.4f
-cwn32  n32  vssa 5.2f
-cwn16  n16  vssa 3.6f
-cwn8   n8   vssa 2.8f
-cwn4   n4   vssa 2.4f
-cwn2   n2   vssa 2.2f
-cwn1   n1   vssa 2.1f
-
 .ends

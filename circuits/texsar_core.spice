@@ -15,6 +15,10 @@ xdrivers cp256 cp128 cp64a cp64b cp32 cp16 cp8 cp4 cp2 cp1 cn256 cn128 cn64a cn6
 +        p256 p128 p64a p64b p32 p16 p8 p4 p2 p1 n256 n128 n64a n64b n32 n16 n8 n4 n2 n1 vref vssa texsar_drivers
 xdecap   vref vssa texsar_vref_decap
 
+* top-plate wiring from the drawn array to the sampler, slaves and comparator, estimated
+cwtopp topp vssa 13f
+cwtopn topn vssa 13f
+
 * flash slices
 xflashh topp topn sample thr    thrb   fire flashhp flashhn vref vdda vssa texsar_flash_comparator
 xflashz topp topn sample vssd   vssd   fire flashzp flashzn vref vdda vssa texsar_flash_comparator
