@@ -57,6 +57,11 @@ puts $channel "* staircase of the whole converter
 .include $cosim
 .include [file join $root bench sequencer_bridges.spice]
 
+* The main comparator's preamplifier hands the latch only a few millivolts at
+* ff_hot, which the default relative tolerance of 1e-3 does not resolve, so
+* some last decisions took the wrong sign. The tolerance is tightened.
+.options reltol=1e-4
+
 * supplies, ramped from 0 V so that the bootstrap capacitors start empty
 vdda   vdda   0 pwl(0 0 5n {vdd})
 vddd   vddd   0 pwl(0 0 5n {vdd})
@@ -135,6 +140,7 @@ set settles {}
 set vrefs {}
 set conversions {}
 set undecided 0
+set wrong 0
 for {set m 0} {$m < [llength $levels]} {incr m} {
     set begin [expr {$start + $m * $conversion}]
     for {set k 1} {$k <= 9} {incr k} {
@@ -144,13 +150,15 @@ for {set m 0} {$m < [llength $levels]} {incr m} {
             exit 1
         }
         if {[dict get $result decision] eq ""} { incr undecided }
+        incr wrong [measure::against [dict get $result side] [dict get $result difference_lsb] 0.25]
         set cycle [dict get $result cycle_ns]
         lappend cycles $cycle
         lappend settles [dict get $result settle_lsb]
         lappend vrefs [expr {-[dict get $result vref]}]
         set cycle_text [expr {$cycle > 1e90 ? "failed" : [format "%.3f ns" $cycle]}]
-        puts [format "conversion %d comparison %d: vref %.4f V, top-plate change %.3f LSB, cycle %s" \
-            $m $k [dict get $result vref] [dict get $result settle_lsb] $cycle_text]
+        puts [format "conversion %d comparison %d: vref %.4f V, plates %+.3f LSB, decision %s, top-plate change %.3f LSB, cycle %s" \
+            $m $k [dict get $result vref] [dict get $result difference_lsb] [dict get $result side] \
+            [dict get $result settle_lsb] $cycle_text]
     }
 
     # The conversion ends with the ninth decision, timed from cycle 0.
@@ -174,6 +182,7 @@ puts "lsb_mv = [format %.4f [expr {$lsb * 1e3}]]"
 puts "cycle_ns = [format %.3f $cycle_worst]"
 puts "conversion_ns = [format %.3f $conversion_worst]"
 puts "undecided = $undecided"
+puts "wrong_decisions = $wrong"
 puts "settle_error_lsb = [format %.3f $settle_worst]"
 puts "vref_lowest_v = [format %.4f $vref_lowest]"
 puts "power_uw = [format %.2f $power]"

@@ -165,6 +165,7 @@ proc measure::comparison {table update period half lsb} {
     set down [first_crossing $time [dict get $table cmpn] $half rise $fire $register]
     set decided [lsort -real [concat $up $down]]
     set decision [lindex $decided 0]
+    set side [expr {$decision eq "" ? "" : ($decision eq $up ? "p" : "n")}]
 
     set difference {}
     foreach at [list $fire [expr {$fire - 2e-9}]] {
@@ -177,6 +178,17 @@ proc measure::comparison {table update period half lsb} {
     } else {
         set cycle [expr {($decision - $update) * 1e9}]
     }
-    return [dict create fire $fire decision $decision cycle_ns $cycle settle_lsb $settle \
-        vref [value_at $time [dict get $table vref] $fire]]
+    return [dict create fire $fire decision $decision side $side cycle_ns $cycle settle_lsb $settle \
+        difference_lsb [expr {[lindex $difference 0] / $lsb}] vref [value_at $time [dict get $table vref] $fire]]
+}
+
+# decision against the sign of the plate difference
+# A rising p output means topp stood above topn. A difference within the
+# margin may go either way, and no decision is never against.
+proc measure::against {side difference margin} {
+    if {$side ni {p n ""}} { error "against: side must be p, n or empty, not '$side'" }
+    if {![string is double -strict $difference] || ![string is double -strict $margin]} {
+        error "against: difference '$difference' and margin '$margin' must be numbers"
+    }
+    expr {($side eq "p" && $difference < -$margin) || ($side eq "n" && $difference > $margin)}
 }

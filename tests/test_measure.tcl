@@ -166,3 +166,25 @@ test comparison_missing_wave_fails {
     dict unset table topn
     expect_error {measure::comparison $table 2e-9 $::period 0.9 1.8e-3}
 }
+
+test comparison_side_and_difference {
+    set result [measure::comparison [comparison_table] 2e-9 $::period 0.9 1.8e-3]
+    expr {[dict get $result side] eq "p" && [close_to [dict get $result difference_lsb] [expr {0.1 / 1.8e-3}] 0.01]}
+}
+test comparison_side_n {
+    set times [dict get [comparison_table] time]
+    set table [comparison_table cmpp [lrepeat 601 0.0] cmpn [step_wave $times 10.9e-9 0 1.8]]
+    expr {[dict get [measure::comparison $table 2e-9 $::period 0.9 1.8e-3] side] eq "n"}
+}
+
+# decisions against the plate difference
+test against_both_signs {
+    expr {[measure::against p -0.5 0.25] && [measure::against n 0.5 0.25]
+          && ![measure::against p 0.5 0.25] && ![measure::against n -0.5 0.25]}
+}
+test against_within_margin {
+    expr {![measure::against p -0.2 0.25] && ![measure::against n 0.2 0.25] && ![measure::against "" 3.0 0.25]}
+}
+test against_garbled_fails {
+    expr {[expect_error {measure::against q 0.5 0.25}] && [expect_error {measure::against p x 0.25}]}
+}

@@ -1,0 +1,268 @@
+* main comparator decision at comparison 9 on the array
+
+* ==============================================================================
+* comparator_hysteresis.spice   comparison 9 trip after comparison 8
+* ==============================================================================
+
+* Four copies of the front end run the last two comparisons of a conversion
+* side by side. Each finds by bisection the top-plate difference at which
+* comparison 9 changes its decision, after a comparison 8 of a known sign and
+* with C256 and C128 grounded on a known side:
+*   a  C256 and C128 on the p side, comparison 8 positive
+*   b  C256 and C128 on the p side, comparison 8 negative
+*   c  C256 and C128 on the n side, comparison 8 positive
+*   d  C256 and C128 on the n side, comparison 8 negative
+
+.param period = 16.6667n
+.param common = 0.9
+
+* ==============================================================================
+* Front end
+* ==============================================================================
+
+.subckt hysteresis_front vinp_src vinn_src sample_in thr_in fire_in cmpclk_in
++ cp256 cp128 cp64a cp64b cp32 cp16 cp8 cp4 cp2 cp1
++ cn256 cn128 cn64a cn64b cn32 cn16 cn8 cn4 cn2 cn1
++ vref_src topp topn cmpp vdda vddd
+
+* reference and inputs
+rref  vref_src vref_wire 1
+lref  vref_wire vref 1n
+rinp  vinp_src vinp 50
+cinp  vinp 0 2p
+rinn  vinn_src vinn 50
+cinn  vinn 0 2p
+
+* analog blocks as in the core
+xsampler vinp vinn topp topn sample vdda 0 texsar_sampler
+xcdac    topp topn p256 p128 p64a p64b p32 p16 p8 p4 p2 p1 n256 n128 n64a n64b n32 n16 n8 n4 n2 n1 vref 0 texsar_cdac
+xdrivers dp256 dp128 dp64a dp64b dp32 dp16 dp8 dp4 dp2 dp1 dn256 dn128 dn64a dn64b dn32 dn16 dn8 dn4 dn2 dn1
++        p256 p128 p64a p64b p32 p16 p8 p4 p2 p1 n256 n128 n64a n64b n32 n16 n8 n4 n2 n1 vref 0 texsar_drivers
+xdecap   vref 0 texsar_vref_decap
+xflashh  topp topn sample thr  thrb fire fhp fhn vref vdda 0 texsar_flash_comparator
+xflashz  topp topn sample 0    0    fire fzp fzn vref vdda 0 texsar_flash_comparator
+xflashl  topp topn sample thrb thr  fire flp fln vref vdda 0 texsar_flash_comparator
+xcomparator topp topn cmpclk cmpp cmpn vdda 0 texsar_comparator
+cwtopp topp 0 13f
+cwtopn topn 0 13f
+
+* driver inputs, each through its own source resistance
+rp256 cp256 dp256 50
+rp128 cp128 dp128 50
+rp64a cp64a dp64a 50
+rp64b cp64b dp64b 50
+rp32 cp32 dp32 50
+rp16 cp16 dp16 50
+rp8 cp8 dp8 50
+rp4 cp4 dp4 50
+rp2 cp2 dp2 50
+rp1 cp1 dp1 50
+rn256 cn256 dn256 50
+rn128 cn128 dn128 50
+rn64a cn64a dn64a 50
+rn64b cn64b dn64b 50
+rn32 cn32 dn32 50
+rn16 cn16 dn16 50
+rn8 cn8 dn8 50
+rn4 cn4 dn4 50
+rn2 cn2 dn2 50
+rn1 cn1 dn1 50
+
+* interface cells as in the core
+xbsample sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4
+xbthr    thr_in    0 0 vddd vddd thr    sky130_fd_sc_hd__buf_2
+xithr    thr       0 0 vddd vddd thrb   sky130_fd_sc_hd__inv_2
+xbfire   fire_in   0 0 vddd vddd fire   sky130_fd_sc_hd__buf_2
+xbcmpclk cmpclk_in 0 0 vddd vddd cmpclk sky130_fd_sc_hd__buf_2
+xqcmpp cmpp 0 0 vddd vddd qcmpp sky130_fd_sc_hd__buf_2
+xqcmpn cmpn 0 0 vddd vddd qcmpn sky130_fd_sc_hd__buf_2
+.ends
+
+* ==============================================================================
+* Supplies and timing
+* ==============================================================================
+
+vdda  vdda 0 {vdd}
+vddd  vddd 0 {vdd}
+vrefs vref_src 0 {vref}
+
+* Tracking ends at 25 ns. The first DAC step (flash bits and comparisons 1 to
+* 7 at once) follows the rising edge at 33.3 ns, comparison 8 fires at
+* 41.7 ns, C1 switches at 50 ns and comparison 9 fires at 58.3 ns. Controls
+* follow their edge by 0.3 ns of register delay.
+vsample s_sample 0 pwl(0 0 1n 0 1.2n {vdd} {1.5*period-0.1n} {vdd} {1.5*period+0.1n} 0)
+vthr    s_thr    0 pwl(0 0 {2*period+0.2n} 0 {2*period+0.4n} {vdd})
+vfire   s_fire   0 pwl(0 0 {2.5*period+0.2n} 0 {2.5*period+0.4n} {vdd})
+vcmpclk s_cmpclk 0 pwl(0 0 {2.5*period+0.2n} 0 {2.5*period+0.4n} {vdd} {3*period+0.2n} {vdd} {3*period+0.4n} 0
++                      {3.5*period+0.2n} 0 {3.5*period+0.4n} {vdd} {4*period+0.2n} {vdd} {4*period+0.4n} 0)
+vearly  s_early  0 pwl(0 0 {2*period+0.2n} 0 {2*period+0.4n} {vdd})
+vlate   s_late   0 pwl(0 0 {3*period+0.2n} 0 {3*period+0.4n} {vdd})
+rsample s_sample sample_in 50
+rthr    s_thr    thr_in    50
+rfire   s_fire   fire_in   50
+rcmpclk s_cmpclk cmpclk_in 50
+rearly  s_early  early     50
+rlate   s_late   late      50
+
+* ==============================================================================
+* Copies
+* ==============================================================================
+
+* Each input source is set by the search below.
+vinpa vinpa_src 0 {common}
+vinna vinna_src 0 {common}
+vinpb vinpb_src 0 {common}
+vinnb vinnb_src 0 {common}
+vinpc vinpc_src 0 {common}
+vinnc vinnc_src 0 {common}
+vinpd vinpd_src 0 {common}
+vinnd vinnd_src 0 {common}
+
+xa vinpa_src vinna_src sample_in thr_in fire_in cmpclk_in
++ early early early 0 early 0 early 0 early late
++ 0 0 0 early 0 early 0 early 0 0
++ vref_src toppa topna cmppa vdda vddd hysteresis_front
+xb vinpb_src vinnb_src sample_in thr_in fire_in cmpclk_in
++ early early early 0 early 0 early 0 early 0
++ 0 0 0 early 0 early 0 early 0 late
++ vref_src toppb topnb cmppb vdda vddd hysteresis_front
+xc vinpc_src vinnc_src sample_in thr_in fire_in cmpclk_in
++ 0 0 0 early 0 early 0 early 0 late
++ early early early 0 early 0 early 0 early 0
++ vref_src toppc topnc cmppc vdda vddd hysteresis_front
+xd vinpd_src vinnd_src sample_in thr_in fire_in cmpclk_in
++ 0 0 0 early 0 early 0 early 0 0
++ early early early 0 early 0 early 0 early late
++ vref_src toppd topnd cmppd vdda vddd hysteresis_front
+
+* The preamplifier hands the latch only a few millivolts at ff_hot, which the
+* default relative tolerance of 1e-3 does not resolve, so it is tightened.
+.options reltol=1e-4
+
+.control
+set num_threads=1
+save v(toppa) v(topna) v(toppb) v(topnb) v(toppc) v(topnc) v(toppd) v(topnd)
++ v(cmppa) v(cmppb) v(cmppc) v(cmppd)
+
+let supply = @vdda[dc]
+let reference = @vrefs[dc]
+let unit = reference * 0.855 / 512
+let common = 0.9
+let fire8 = 2.5 * 16.6667e-9
+let fire9 = 3.5 * 16.6667e-9
+let read8 = 3 * 16.6667e-9
+let read9 = 4 * 16.6667e-9
+
+* case vectors: a b c d
+let sign8 = vector(4) * 0
+let sign8[0] = 1
+let sign8[1] = -1
+let sign8[2] = 1
+let sign8[3] = -1
+let level = vector(4) * 0
+let level[0] = 407 * unit
+let level[1] = 405 * unit
+let level[2] = -405 * unit
+let level[3] = -407 * unit
+let above = vector(4) * 0 + 1
+let below = vector(4) * 0 - 1
+let lsb = vector(4) * 0
+let wrong8 = 0
+let step = 0.5 * unit
+
+let trial = 0
+while trial < 7
+  alter vinpa dc = common + level[0] / 2
+  alter vinna dc = common - level[0] / 2
+  alter vinpb dc = common + level[1] / 2
+  alter vinnb dc = common - level[1] / 2
+  alter vinpc dc = common + level[2] / 2
+  alter vinnc dc = common - level[2] / 2
+  alter vinpd dc = common + level[3] / 2
+  alter vinnd dc = common - level[3] / 2
+  tran 0.1n 67n
+
+  let held8 = vector(4)
+  let held9 = vector(4)
+  let out8 = vector(4)
+  let out9 = vector(4)
+  let index = 0
+  foreach copy a b c d
+    meas tran value find v(topp$copy) at=$&fire8
+    let held8[index] = value
+    meas tran value find v(topn$copy) at=$&fire8
+    let held8[index] = held8[index] - value
+    meas tran value find v(topp$copy) at=$&fire9
+    let held9[index] = value
+    meas tran value find v(topn$copy) at=$&fire9
+    let held9[index] = held9[index] - value
+    meas tran value find v(cmpp$copy) at=$&read8
+    let out8[index] = value
+    meas tran value find v(cmpp$copy) at=$&read9
+    let out9[index] = value
+    let index = index + 1
+  end
+
+  let index = 0
+  while index < 4
+    * comparison 8 must have taken its intended sign
+    if (trial > 0) and ((out8[index] > supply / 2) ne (sign8[index] > 0))
+      let wrong8 = wrong8 + 1
+    end
+    if trial = 0
+      * The first run places the input so comparison 9 sees about zero.
+      let lsb[index] = abs(held8[index] - held9[index])
+      let level[index] = level[index] - held9[index]
+    else
+      if out9[index] > supply / 2
+        if held9[index] < above[index]
+          let above[index] = held9[index]
+        end
+        let level[index] = level[index] - step
+      else
+        if held9[index] > below[index]
+          let below[index] = held9[index]
+        end
+        let level[index] = level[index] + step
+      end
+    end
+    let index = index + 1
+  end
+  if trial > 0
+    let step = step / 2
+  end
+  let trial = trial + 1
+end
+
+* The trip lies between the lowest difference decided positive and the
+* highest decided negative. A copy that never changed its decision has no
+* trip, and no figure is printed.
+let found = 1
+let trip = vector(4) * 0
+let index = 0
+while index < 4
+  if (above[index] = 1) or (below[index] = -1)
+    let found = 0
+  end
+  let trip[index] = (above[index] + below[index]) / 2 / lsb[index]
+  let index = index + 1
+end
+let trip_a = trip[0]
+let trip_b = trip[1]
+let trip_c = trip[2]
+let trip_d = trip[3]
+let lsb_mv = mean(lsb) * 1e3
+echo "trips in LSB: a $&trip_a, b $&trip_b, c $&trip_c, d $&trip_d"
+echo "comparison 8 decisions against their intended sign: $&wrong8"
+if (found = 1) and (wrong8 = 0)
+  let trip_lsb = vecmax(abs(trip))
+  let hysteresis_lsb = abs(trip_a - trip_b)
+  if abs(trip_c - trip_d) > hysteresis_lsb
+    let hysteresis_lsb = abs(trip_c - trip_d)
+  end
+  echo "lsb_mv = $&lsb_mv"
+  echo "trip_lsb = $&trip_lsb"
+  echo "hysteresis_lsb = $&hysteresis_lsb"
+end
+.endc
+.end
