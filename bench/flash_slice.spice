@@ -42,7 +42,9 @@ ctopn topn 0 6.5p
 * Converter timing
 * ==============================================================================
 
-vsample_src     sample_pin     0 pulse({vdd} 0 24.9n 0.2n 0.2n 174.8n 200n)
+* sample starts low, so the slave bootstrap capacitors charge before the
+* first tracking phase as they do in reset.
+vsample_src     sample_pin     0 pulse(0 {vdd} 2n 0.2n 0.2n 22.7n 200n)
 vthr_src        thr_pin        0 pulse(0 {vdd} 33.2n 0.2n 0.2n 166.5n 200n)
 vfire_src       fire_pin       0 pulse(0 {vdd} 41.6n 0.2n 0.2n 8.1n 200n)
 
@@ -74,7 +76,7 @@ xlln low_outn  0 0 vddd vddd low_regn  sky130_fd_sc_hd__buf_2
 .control
 set num_threads=1
 save v(high_outp) v(high_outn) v(zero_outp) v(zero_outn) v(low_outp) v(low_outn)
-+ v(sample) v(fire) v(xhigh.slave) v(topp) v(topn) v(xzero.fp) v(xzero.fn)
++ v(sample) v(fire) v(xhigh.gatep) v(topp) v(topn) v(xzero.fp) v(xzero.fn)
 + i(vdda_src) i(vref_src)
 
 let half = supply/2
@@ -86,8 +88,8 @@ let common = 0.9
 * Every step is one conversion up to just before fire falls. It starts from
 * an operating point with the comparators in reset and the input 0.9 V on
 * the far side of the threshold, and steps to the trial level at 0.2 ns, so
-* the master and the slaves must settle the step within the 25 ns of
-* tracking.
+* the master must settle the step within 25 ns and the slaves within the
+* 23 ns that they track.
 
 let threshold_high = 0
 let threshold_zero = 0
@@ -202,10 +204,13 @@ let slave_error_mv = (held - frozen)*1000
 destroy $curplot
 
 * ------------------------------------------------------------------------------
-* Slave delay and power over one whole conversion
+* Slave opening and power over one whole conversion
 * ------------------------------------------------------------------------------
-* The run starts tracking, as every conversion does, so 5 to 205 ns holds
-* exactly one of each edge, the return of sample and thr at 200 ns included.
+* The run starts as every conversion does, so 5 to 205 ns holds exactly one
+* of each edge, the return of sample and thr at 200 and 202 ns included.
+* The slave counts as open when its gate falls through topp plus 0.9 V, as
+* in the flash bench. The stand-in master has no such edge, so the figure is
+* taken from sample at half supply.
 
 let p1 = common + 0.1
 let n1 = common - 0.1
@@ -214,17 +219,22 @@ alter vinn_src pwl = [ 0 $&n1 1n $&n1 ]
 tran 100p 205n
 
 let index = 0
-foreach signal sample xhigh.slave
+foreach signal sample xhigh.gatep
   let wave = v($signal)
-  let after = wave le half
-  let t1 = vecmin(time + (1 - after))
+  let level = half
+  if index > 0
+    let wave = v($signal) - v(topp)
+    let level = 0.9
+  end
+  let after = (wave le level) * (time gt 20n)
+  let t1 = vecmin(time + 1 - after)
   let t0 = vecmax(time*(time lt t1))
   let v1 = vecmax(wave*(time eq t1))
   let v0 = vecmax(wave*(time eq t0))
-  let edges[index] = t0 + (half - v0)*(t1 - t0)/(v1 - v0)
+  let edges[index] = t0 + (level - v0)*(t1 - t0)/(v1 - v0)
   let index = index + 1
 end
-let slave_delay_ns = (edges[1] - edges[0])*1e9
+let slave_open_ns = (edges[1] - edges[0])*1e9
 
 let window = time ge 5n
 let supply_charge    = integ(i(vdda_src)*window)
@@ -240,8 +250,67 @@ echo "alpha_flash = $&alpha_flash"
 echo "parasitic_pct = $&parasitic_pct"
 echo "decision_ns = $&decision_ns"
 echo "slave_error_mv = $&slave_error_mv"
-echo "slave_delay_ns = $&slave_delay_ns"
+echo "slave_open_ns = $&slave_open_ns"
 echo "power_uw = $&power_uw"
+
+* ------------------------------------------------------------------------------
+* Device voltages of the slave bootstraps
+* ------------------------------------------------------------------------------
+* Three conversions, the first at 0.2 V on both inputs and the next two at
+* 1.42 V and 1.6 V, the sampler's stress levels. The second tracking phase
+* thus starts with the flash plates about 1.4 V below the input.
+* boosted_vmax_v is the largest |Vgs|, |Vgd| or |Vds| of the slave switches,
+* the only 1.8 V devices on a boosted gate. bootstrap_vmax_v adds every other
+* 1.8 V device on a bottom plate or a discharge midpoint. All three slices
+* are searched. A run that stops early prints 99.
+
+alter vinp_src pwl = [ 0 0.2 100n 0.2 101n 1.42 ]
+alter vinn_src pwl = [ 0 0.2 100n 0.2 101n 1.6 ]
+save none
+save v(sample) v(topp) v(topn)
++ v(xhigh.slave1) v(xhigh.hold) v(xhigh.gatep) v(xhigh.gaten) v(xhigh.bootbp) v(xhigh.bootbn)
++ v(xhigh.midp) v(xhigh.midn) v(xhigh.fp) v(xhigh.fn)
++ v(xzero.slave1) v(xzero.hold) v(xzero.gatep) v(xzero.gaten) v(xzero.bootbp) v(xzero.bootbn)
++ v(xzero.midp) v(xzero.midn) v(xzero.fp) v(xzero.fn)
++ v(xlow.slave1) v(xlow.hold) v(xlow.gatep) v(xlow.gaten) v(xlow.bootbp) v(xlow.bootbn)
++ v(xlow.midp) v(xlow.midn) v(xlow.fp) v(xlow.fn)
+tran 20p 605n
+define across(a, b) vecmax(abs(a - b))
+define worse(old, new) old + (new - old) * (new gt old)
+let boosted = 99
+let others = 99
+if vecmax(time) > 604n
+  let boosted = 0
+  let others = 0
+end
+let clock = v(sample)
+foreach slice xhigh xzero xlow
+  let delayed = v({$slice}.slave1)
+  let hold    = v({$slice}.hold)
+  foreach side p n
+    let top   = v(top{$side})
+    let flash = v({$slice}.f{$side})
+    let gate  = v({$slice}.gate{$side})
+    let boot  = v({$slice}.bootb{$side})
+    let mid   = v({$slice}.mid{$side})
+    let boosted = worse(boosted, across(gate, top))
+    let boosted = worse(boosted, across(gate, flash))
+    let boosted = worse(boosted, across(top, flash))
+    let others = worse(others, across(clock, top))
+    let others = worse(others, across(clock, boot))
+    let others = worse(others, across(delayed, top))
+    let others = worse(others, across(delayed, boot))
+    let others = worse(others, across(top, boot))
+    let others = worse(others, across(hold, mid))
+    let others = worse(others, vecmax(abs(hold)))
+    let others = worse(others, vecmax(abs(mid)))
+    let others = worse(others, across(hold, boot))
+    let others = worse(others, vecmax(abs(boot)))
+  end
+end
+let bootstrap_vmax_v = worse(boosted, others)
+echo "boosted_vmax_v = $&boosted"
+echo "bootstrap_vmax_v = $&bootstrap_vmax_v"
 .endc
 
 .end

@@ -10,7 +10,9 @@ not covered yet and stands in ``signoff/pending``.
 1 Findings
 ----------
 
-R1 to R8 were found before design work, and D1 to D3 in the later reading.
+R1 to R8 were found before design work, D1 to D3 in a later reading of the
+plan and the specification, and R9 to R13 in the reading of the drawn-array
+step.
 
 ==== ======================================= ========== =============================================== =================================================
 ID   Failing case                            Severity   Fix                                             Covered by
@@ -55,6 +57,33 @@ D3   The model cannot see sampler           serious    The model is to take the 
                                                         sine at every corner before its SNDR.
 ==== ======================================= ========== =============================================== =================================================
 
+The drawn-array step of the plan was read again before the array was drawn,
+with short ngspice runs and small Magic test arrays. R9 to R13 below are the
+faults that held, each with the run or row that covers it now.
+
+==== ======================================= ========== =============================================== =================================================
+ID   Failing case                            Severity   Fix                                             Covered by
+==== ======================================= ========== =============================================== =================================================
+R9   A slave that opens late shares its      serious    The slave opens 0.2 to 1 ns after the master.   project row ``flash_slave_delay`` (0.2 to 1 ns,
+     lag's charge with the held top plate,              It is a bootstrapped nfet like the master, so   every corner, bench ``flash`` without samples);
+     which turns a correctable skew into                its resistance is low and flat and the flash    rows ``flash_systematic_zero`` for the skew that
+     distortion (HD3 near -62 dBc at                    lag stays small without later timing.           is left; the sampling-error bench on a 2.4 MHz
+     ss_cold).                                                                                          sine is pending (model)
+R10  A fixed MIM of another size than the    serious    Threshold arrays of 2 x 2 um units only, 14     project rows ``flash_systematic_low``,
+     unit drifts against the array across               fixed and 4 shift units a side, the count       ``_zero`` and ``_high`` (+-15 mV, every corner,
+     corners, by about 27 mV at the outer               taken against the extracted array at all        no mismatch), and the fault
+     thresholds.                                        three corners.                                  ``flash_three_units`` that fails ``_high``
+R11  Rim units see fewer top-plate grid      serious    The met4 grid crosses the gap to the dummy      project row ``cdac_weight_error`` in
+     arms, so a group that holds the rim is             ring as between active units, without vias.     ``texsar_cdac.toml`` (0.25 LSB, every corner)
+     0.45 to 0.55 LSB light.
+R12  The mismatch divider of the simulated   serious    Every MIM instance with m > 1 keeps             bench ``mim_mismatch``: 30 samples at tt gave
+     MIM model is ``mult``, not ``mf``.                 ``mult = m``. The extracted array lists each     0.263 fF of sigma for 256 single units and
+                                                        unit on its own.                                0.259 fF for one m = 256 instance
+R13  The CI budget rested on an extraction   minor      CI aims at 30 minutes and stays within 45, and  check times printed by ``signoff run`` in CI
+     time that was wrong by two orders of               no fault is aimed at a row with samples.
+     magnitude.
+==== ======================================= ========== =============================================== =================================================
+
 2 Departures from the plan
 --------------------------
 
@@ -66,3 +95,16 @@ The bootstrap capacitors charge for at least 50 ns as a result.
 The bottom-plate pull-ups are sized with their groups (48 um for C256). The
 plan sized them only to restore a plate in the track phase, but in monotonic
 switching every held plate carries the charge of each step.
+
+The threshold arrays have 14 fixed units a side, not 13. The bootstrapped
+slave puts about 5 fF less parasitic on the flash top plate than the
+transmission gate that the plan assumed. The count follows
+N = 18 (1 + Cp / 576 Cu) - Cf / Cu, with Cp the main top-plate parasitic
+and Cf that of the flash plate, which asks for 18.15 to 18.24 units in all
+against the extracted array over the three corners.
+
+The bottom-plate lanes of the drawn array run on met1 under a met2 shield on
+vssa, not on met2 or met3. Magic keeps other met3 1.34 um from a MIM, and
+unshielded lanes took enough top-plate fringe to move the weights by
+1.2 LSB (Design failures, section 6.1).
+

@@ -142,3 +142,107 @@ named. CI does not repeat them.
    it. The per-comparison measurement moved into scripts/measure.tcl with
    tests on made-up waveforms, and the worst of each figure is picked by the
    tested ``measure::worst``. The figures of the tt run did not change.
+
+2.6 Decisions against the plates at ff_hot
+   A staircase of 14 other levels at ff_hot, outside the project's benches,
+   took 16 of 144 main-comparator decisions against the top-plate difference
+   at the firing edge, with differences up to 1.84 mV. The project's
+   staircase at ff_hot on the drawn array took 10 of 90 against differences of
+   0.03 to 1.01 LSB, for an INL of 1.67 LSB. A run of its first conversion
+   with every node saved showed a symmetric reset state at the firing edge and
+   a steady difference of -0.30 LSB through the decision, of which the
+   preamplifier handed the latch about 2 mV before regeneration. The same run
+   at reltol 1e-4 decided that comparison right. At the default relative
+   tolerance of 1e-3, ngspice accepts node errors of the order of a millivolt
+   near 1 V, which is what the latch receives at ff_hot. The staircase and the
+   comparison 9 trip bench now run at reltol 1e-4. The staircase at ff_hot
+   then took no decision against the plates and gave an INL of 0.43 LSB, at
+   about 30% more run time.
+
+2.7 Pull-down width tried against the kick
+   A first explanation of 2.6 was the common-mode kick of the preamplifier
+   tail, which the unequal on-resistance of the bottom-plate pull-downs (6 um)
+   and pull-ups (144 um) turns into a differential one. On the schematic array
+   the kick at the firing edge was -0.6 LSB. Pull-downs of 27 um (C256, scaled
+   with the groups) cut it to 0.07 LSB there, but on the drawn array the
+   staircase kept 10 wrong decisions, and the trip bench at ff_hot gave
+   0.245 LSB against 0.081 LSB with the original drivers. The drivers were
+   left as they were.
+
+6 Drawn CDAC
+------------
+
+The figures of this section are from the weight bench on the extracted array
+at ff_hot, in design runs before the placement was fixed.
+
+6.1 Bottom-plate lanes under the top-plate grid
+   With the met1 lanes unshielded the largest group-weight error was
+   1.23 LSB (C256 at 254.77 and C64b at 64.64). The lanes took top-plate
+   fringe along their whole length, which adds to a group by its lanes
+   rather than its units. A met2 shield on vssa now covers every lane band.
+
+6.2 Slots in the shield
+   A shield with a slot around each unit's met2 stub still gave 0.129 LSB,
+   because every lane passes under one slot a column. The stubs now cross
+   under the lanes on local interconnect and the shield has no slot, which
+   gave 0.031 LSB. The shield raised the top-plate parasitic from 1.46% to
+   3.64% of the top-to-plate capacitance at ff_hot, inside the 4% target.
+
+7 Bootstrapped flash slave
+--------------------------
+
+The slave gates of the flash slices became bootstrapped nfets to cut the
+zero threshold's sampling skew, which was 20.6 mV at ss_cold with the
+low-threshold transmission gate (bench ``flash`` without mismatch, schematic
+array). The failures below were met on the way, in design runs of one front
+end or of the ``flash_slice`` bench on the schematic.
+
+7.1 Pass gate tied to the bottom plate
+   Once the boost capacitor's bottom plate followed topp, a pass gate driven
+   from that plate could not fall below vdda less a threshold, so the slave
+   never turned on. ``flash_slice`` at ss_cold put the thresholds at +597,
+   127.5 and -597 mV. The pass gate is now driven from ``hold`` to vssa.
+
+7.2 Bottom switch gated by the boosted gate
+   With the bottom-plate switch on the boosted gate, as in the sampler, it
+   stayed on while the gate was discharged and took 1.1 mV from the held top
+   plate at ff_hot with a 1.6 V input. The bottom plate now has its own pass
+   gate, which opens on the sample edge.
+
+7.3 Long-channel delay inverters
+   The ``sample`` edge kicked the first delay node to -0.35 V and 2.22 V at
+   ff_hot through the long gates. The delay is now two inverters of
+   L = 0.3 um into MOS gate loads.
+
+7.4 MIM load in the delay
+   A minimum inverter into a MIM load spread the slave delay from 0.23 to
+   1.34 ns over the corners, because the MIM's corner variation adds to the
+   transistor's. MOS gate loads replaced it.
+
+7.5 Separate pass-gate control
+   A pass-gate control apart from the discharge kicked the floating bottom
+   plate to 2.02 V with a 1.6 V input at ff_hot. One ``hold`` edge now turns
+   the pass device off, discharges the gate and pulls the bottom plate down.
+
+7.6 Long pass device
+   A pass device of L = 2 um let the charging pfet drain the boost capacitor
+   while the gate rose, leaving 1.1 V of Vgs at a 1.6 V input at ss_cold.
+   L is 0.5 um.
+
+7.7 Thirteen fixed units
+   With the new slave the flash plate carries about 5 fF less parasitic, and
+   13 fixed units put the outer thresholds at +23 and -22 mV at tt. The arrays
+   have 14 fixed units.
+
+7.8 Flash bench without vref decoupling
+   The flash bench had no decoupling on vref, which rang by 5 mV near 3 GHz
+   after every edge, and the top plates followed. Each copy of the front end
+   now carries the decoupling as the core does, which also halved the run
+   time.
+
+7.9 Coarse steps at the slave edge
+   With steps of 0.12 to 0.19 ns the slave delay read 0.351 ns instead of
+   0.409 ns at tt. The first run of the flash bench steps on a 25 ps grid
+   around the sampling instant. Keeping the grid in every run moved no
+   threshold by more than 1.1 mV.
+
