@@ -162,12 +162,13 @@ foreach name high zero
     foreach signal fire $node
       let wave = v($signal)
       let after = wave ge half
+      * A wave already above half at the start has no edge and keeps 1 s.
       let edges[index] = 1
-      if vecmax(after) > 0
+      if (vecmax(after) > 0) and (after[0] = 0)
         let t1 = vecmin(time + (1 - after))
         let t0 = vecmax(time*(time lt t1))
-        let v1 = vecmax(wave*(time eq t1))
-        let v0 = vecmax(wave*(time eq t0))
+        let v1 = vecmin(wave + 99*(time ne t1))
+        let v0 = vecmin(wave + 99*(time ne t0))
         let edges[index] = t0 + (half - v0)*(t1 - t0)/(v1 - v0)
       end
       let index = index + 1
@@ -226,12 +227,16 @@ foreach signal sample xhigh.gatep
     let wave = v($signal) - v(topp)
     let level = 0.9
   end
+  * A wave that never falls keeps 1 s, and the opening reads far too late.
   let after = (wave le level) * (time gt 20n)
-  let t1 = vecmin(time + 1 - after)
-  let t0 = vecmax(time*(time lt t1))
-  let v1 = vecmax(wave*(time eq t1))
-  let v0 = vecmax(wave*(time eq t0))
-  let edges[index] = t0 + (level - v0)*(t1 - t0)/(v1 - v0)
+  let edges[index] = 1
+  if vecmax(after) > 0
+    let t1 = vecmin(time + 1 - after)
+    let t0 = vecmax(time*(time lt t1))
+    let v1 = vecmin(wave + 99*(time ne t1))
+    let v0 = vecmin(wave + 99*(time ne t0))
+    let edges[index] = t0 + (level - v0)*(t1 - t0)/(v1 - v0)
+  end
   let index = index + 1
 end
 let slave_open_ns = (edges[1] - edges[0])*1e9

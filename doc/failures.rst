@@ -246,3 +246,11 @@ end or of the ``flash_slice`` bench on the schematic.
    around the sampling instant. Keeping the grid in every run moved no
    threshold by more than 1.1 mV.
 
+7.10 Device voltage of the slave bootstrap at ff_hot (open)
+   The ``flash_slice`` stress run reads 1.996 V at ff_hot against 1.98 V, a
+   16 mV edge spike past the rail of the kind that keeps the sampler's row
+   open (1.3). The slave switches on the boosted gates stay at or below
+   1.915 V. A bottom-plate pull-down of 1 um instead of 0.42 um left the
+   figure at 1.9957 V and moved the slave opening from 0.48 to 0.57 ns, so it
+   was not kept.
+
