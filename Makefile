@@ -9,7 +9,7 @@ RTL      := rtl/texsar_cosim.v rtl/texsar_sequencer.sv
 LAYOUT   := build/layout/texsar_cdac.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout plots staircase signoff test clean
+.PHONY: all cosim layout plots staircase crossed signoff test clean
 
 all: staircase
 
@@ -34,6 +34,11 @@ plots: $(LAYOUT)
 # whole converter at the typical corner
 staircase: $(COSIM) $(LAYOUT)
 	signoff sim $(CONFIG) staircase --corner tt
+
+# block benches and the staircase at crossed corners, outside CI
+crossed: $(COSIM) $(LAYOUT)
+	signoff sim bench/crossed/texsar_crossed.toml sampler_settle sampler_stress comparator \
+	    comparator_offset noise flash_slice flash cdac_weights vref_decap staircase --out build/crossed -j 2
 
 # every check of every configuration
 signoff: $(COSIM) $(LAYOUT)

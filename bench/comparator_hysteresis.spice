@@ -4,14 +4,15 @@
 * comparator_hysteresis.spice   comparison 9 trip after comparison 8
 * ==============================================================================
 
-* Four copies of the front end run the last two comparisons of a conversion
+* Two copies of the front end run the last two comparisons of a conversion
 * side by side. Each finds by bisection the top-plate difference at which
-* comparison 9 changes its decision, after a comparison 8 of a known sign and
-* with C256 and C128 grounded on a known side:
-*   a  C256 and C128 on the p side, comparison 8 positive
-*   b  C256 and C128 on the p side, comparison 8 negative
-*   c  C256 and C128 on the n side, comparison 8 positive
-*   d  C256 and C128 on the n side, comparison 8 negative
+* comparison 9 changes its decision, with C256 and C128 grounded on the p
+* side and after a comparison 8 of a known sign:
+*   a  comparison 8 positive
+*   b  comparison 8 negative
+* The cases with C256 and C128 on the n side are the mirror images of these
+* without mismatch, and gave the same trips with the other sign in four
+* copies at every corner, so they are not run.
 
 .param period = 16.6667n
 .param common = 0.9
@@ -113,10 +114,6 @@ vinpa vinpa_src 0 {common}
 vinna vinna_src 0 {common}
 vinpb vinpb_src 0 {common}
 vinnb vinnb_src 0 {common}
-vinpc vinpc_src 0 {common}
-vinnc vinnc_src 0 {common}
-vinpd vinpd_src 0 {common}
-vinnd vinnd_src 0 {common}
 
 xa vinpa_src vinna_src sample_in thr_in fire_in cmpclk_in
 + early early early 0 early 0 early 0 early late
@@ -126,14 +123,6 @@ xb vinpb_src vinnb_src sample_in thr_in fire_in cmpclk_in
 + early early early 0 early 0 early 0 early 0
 + 0 0 0 early 0 early 0 early 0 late
 + vref_src toppb topnb cmppb vdda vddd hysteresis_front
-xc vinpc_src vinnc_src sample_in thr_in fire_in cmpclk_in
-+ 0 0 0 early 0 early 0 early 0 late
-+ early early early 0 early 0 early 0 early 0
-+ vref_src toppc topnc cmppc vdda vddd hysteresis_front
-xd vinpd_src vinnd_src sample_in thr_in fire_in cmpclk_in
-+ 0 0 0 early 0 early 0 early 0 0
-+ early early early 0 early 0 early 0 early late
-+ vref_src toppd topnd cmppd vdda vddd hysteresis_front
 
 * The preamplifier hands the latch only a few millivolts at ff_hot, which the
 * default relative tolerance of 1e-3 does not resolve, so it is tightened.
@@ -141,8 +130,7 @@ xd vinpd_src vinnd_src sample_in thr_in fire_in cmpclk_in
 
 .control
 set num_threads=1
-save v(toppa) v(topna) v(toppb) v(topnb) v(toppc) v(topnc) v(toppd) v(topnd)
-+ v(cmppa) v(cmppb) v(cmppc) v(cmppd)
+save v(toppa) v(topna) v(toppb) v(topnb) v(cmppa) v(cmppb)
 
 let supply = @vdda[dc]
 let reference = @vrefs[dc]
@@ -153,21 +141,18 @@ let fire9 = 3.5 * 16.6667e-9
 let read8 = 3 * 16.6667e-9
 let read9 = 4 * 16.6667e-9
 
-* case vectors: a b c d
-let sign8 = vector(4) * 0
+* case vectors: a b
+let sign8 = vector(2) * 0
 let sign8[0] = 1
 let sign8[1] = -1
-let sign8[2] = 1
-let sign8[3] = -1
-let level = vector(4) * 0
+let level = vector(2) * 0
 let level[0] = 407 * unit
 let level[1] = 405 * unit
-let level[2] = -405 * unit
-let level[3] = -407 * unit
-let above = vector(4) * 0 + 1
-let below = vector(4) * 0 - 1
-let lsb = vector(4) * 0
+let above = vector(2) * 0 + 1
+let below = vector(2) * 0 - 1
+let lsb = vector(2) * 0
 let wrong8 = 0
+let complete = 1
 let step = 0.5 * unit
 
 let trial = 0
@@ -176,18 +161,18 @@ while trial < 7
   alter vinna dc = common - level[0] / 2
   alter vinpb dc = common + level[1] / 2
   alter vinnb dc = common - level[1] / 2
-  alter vinpc dc = common + level[2] / 2
-  alter vinnc dc = common - level[2] / 2
-  alter vinpd dc = common + level[3] / 2
-  alter vinnd dc = common - level[3] / 2
   tran 0.1n 67n
+  * A run that stops early leaves the measures below with old values.
+  if time[length(time) - 1] < 66.9e-9
+    let complete = 0
+  end
 
-  let held8 = vector(4)
-  let held9 = vector(4)
-  let out8 = vector(4)
-  let out9 = vector(4)
+  let held8 = vector(2)
+  let held9 = vector(2)
+  let out8 = vector(2)
+  let out9 = vector(2)
   let index = 0
-  foreach copy a b c d
+  foreach copy a b
     meas tran value find v(topp$copy) at=$&fire8
     let held8[index] = value
     meas tran value find v(topn$copy) at=$&fire8
@@ -204,7 +189,7 @@ while trial < 7
   end
 
   let index = 0
-  while index < 4
+  while index < 2
     * comparison 8 must have taken its intended sign
     if (trial > 0) and ((out8[index] > supply / 2) ne (sign8[index] > 0))
       let wrong8 = wrong8 + 1
@@ -238,9 +223,9 @@ end
 * highest decided negative. A copy that never changed its decision has no
 * trip, and no figure is printed.
 let found = 1
-let trip = vector(4) * 0
+let trip = vector(2) * 0
 let index = 0
-while index < 4
+while index < 2
   if (above[index] = 1) or (below[index] = -1)
     let found = 0
   end
@@ -249,17 +234,15 @@ while index < 4
 end
 let trip_a = trip[0]
 let trip_b = trip[1]
-let trip_c = trip[2]
-let trip_d = trip[3]
 let lsb_mv = mean(lsb) * 1e3
-echo "trips in LSB: a $&trip_a, b $&trip_b, c $&trip_c, d $&trip_d"
+echo "trips in LSB: a $&trip_a, b $&trip_b"
 echo "comparison 8 decisions against their intended sign: $&wrong8"
-if (found = 1) and (wrong8 = 0)
+if complete = 0
+  echo "comparator_hysteresis: a run stopped before 67 ns"
+end
+if (found = 1) and (wrong8 = 0) and (complete = 1)
   let trip_lsb = vecmax(abs(trip))
   let hysteresis_lsb = abs(trip_a - trip_b)
-  if abs(trip_c - trip_d) > hysteresis_lsb
-    let hysteresis_lsb = abs(trip_c - trip_d)
-  end
   echo "lsb_mv = $&lsb_mv"
   echo "trip_lsb = $&trip_lsb"
   echo "hysteresis_lsb = $&hysteresis_lsb"

@@ -4,8 +4,10 @@
 * vref_decap.spice   small-signal capacitance of the vref decoupling
 * ==============================================================================
 
-* reference at its operating point, small-signal drive
-vref_src vref 0 dc {vref} ac 1
+* reference through the bench's bond impedance
+vref_src vref_pin  0    dc {vref} ac 1
+rref     vref_pin  vref_mid 1
+lref     vref_mid  vref 1n
 
 * device under test
 xdut vref 0 texsar_vref_decap
@@ -14,9 +16,11 @@ xdut vref 0 texsar_vref_decap
 set num_threads=1
 
 * The kit's MOSFET model has no channel resistance in AC, so the figure is the
-* capacitance alone, taken at 10 MHz.
+* capacitance alone, from the current into the decoupling and the voltage on
+* it at 10 MHz.
 ac lin 1 10meg 10meg
-let decap_pf = real(imag(-i(vref_src)) / (2 * pi * frequency)) * 1e12
+let admittance = -i(vref_src) / v(vref)
+let decap_pf = real(imag(admittance) / (2 * pi * frequency)) * 1e12
 echo "decap_pf = $&decap_pf"
 .endc
 

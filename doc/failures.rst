@@ -254,3 +254,39 @@ end or of the ``flash_slice`` bench on the schematic.
    figure at 1.9957 V and moved the slave opening from 0.48 to 0.57 ns, so it
    was not kept.
 
+8 Crossed corners
+-----------------
+
+The runs behind these entries are listed in Crossed corners, section 2, all
+on the schematic with the CDAC as its extraction.
+
+8.1 Held plates too slow on the drawn array (open)
+   At sf_cold and at ss_hot the staircase's plates still moved by 2.04 and
+   1.02 LSB before the firing edges of comparisons 1 and 2, so those
+   crossings fail the cycle-time rule. The extracted array loads each bottom
+   plate about as much again as its units (746 fF on C64a against 592 fF),
+   through the lane shield and the neighbouring lanes, where the drivers
+   were sized on 0.1 fF a unit. Pull-ups twice as wide on C64a to C16 fixed
+   the flash step but left 0.73 LSB where C256 and C128 switch on opposite
+   halves, and pull-downs 4.5 times wider as well still left 0.60 LSB at
+   sf_cold. The drivers are unchanged and the crossings are listed as open.
+
+8.2 Reference decoupling under its target
+   The new ``vref_decap`` bench measured 182 to 186 pF for 24,000 um2 of
+   thin oxide against 200 pF. The decoupling is 27,000 um2 and measures 205
+   to 210 pF at the three locked corners and the eleven crossings.
+
+8.3 Bench faults
+   ``ac lin 2`` over one frequency returned a single point, so the bench
+   indexing the second failed, and the decoupling bench now takes one AC
+   point a figure. The kit's MOSFET shows no channel resistance in AC, so a
+   series-resistance figure first printed by that bench meant nothing and
+   was dropped. A deck that never uses ``{vdd}`` runs only under a row whose
+   reason says that the block has no supply, as ``cdac_weights`` has.
+
+8.4 Device voltages at the high supply (open)
+   The sampler reaches 2.032 to 2.052 V at every crossing at 1.98 V, from
+   the edge spikes of 1.3, and the flash slave's boosted path reaches
+   2.098 V at ss, -40 C and 1.98 V with high capacitance. Both are project
+   rows at ss_cold and 1.98 V, open in ``signoff/pending``.
+
