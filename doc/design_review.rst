@@ -21,38 +21,40 @@ R1   Co-simulation outputs above bit 31      serious    One 7-bit input vector a
      read wrong bits, because the glue                  24 and 11 bits. scripts/build_cosim.tcl reads   ``tests/cases/cosim_walk.txt``: a one walks
      tests each bit with a 32-bit shift.                the port order from the headers that vlnggen    through every code bit, every output toggles,
                                                         writes and refuses a port over 32 bits.         and 346 samples agree with Icarus.
-R2   The models configuration judges no     serious    The CDAC gets its own analog configuration      pending (layout)
-     layout, so DRC, LVS and the layout                 once it is drawn.
-     fault have nothing to trip.
-R3   The bootstrap discharge path sees      serious    The discharge device under the boosted gate     project row ``sampler_device_voltage``
+R2   The models configuration judges no      serious    The CDAC gets its own analog configuration      ``signoff/texsar_cdac.toml``: drc, lvs, pex
+     layout, so DRC, LVS and the layout                 once it is drawn.                               and the weight row pass, and the planted
+     fault have nothing to trip.                                                                        fault ``cdac_wrong_group`` fails lvs
+R3   The bootstrap discharge path sees       serious    The discharge device under the boosted gate     project row ``sampler_device_voltage``
      about 2.2 V on a 1.8 V device.                     and the boot-to-gate pass device are            (met at tt and ss_cold, 2.038 V at ff_hot,
-                                                        thick-oxide.                                    pending)
-R4   The first conversion after reset is    serious    Reset holds the converter (switches open,       the staircase starts in reset from 0 V
+                                                        thick-oxide.                                    pending), and ``sampler_device_voltage_cold``
+                                                                                                        at 1.98 V (2.051 V, pending)
+R4   The first conversion after reset is     serious    Reset holds the converter (switches open,       the staircase starts in reset from 0 V
      wrong if reset returns to cycle 0                  boosted gates low, comparators reset, plates    supplies with the input at the far end and
      with an empty bootstrap capacitor.                 at vref). See section 2 for the start edge.     repeats its first level last (both 52 at tt);
                                                                                                         the Icarus reset test of the logic bench
-R5   A ramp flash bench needs about an      serious    Bisection within one run, 7 steps from          bench ``flash`` (about 90 s of CPU a sample,
-     hour a sample.                                     32 mV down to 0.5 mV, one flash cycle each.     not 30 s); the agreement run against a slow
-                                                                                                        ramp is pending
-R6   A flash bench of the slices alone      serious    The flash bench holds three copies of the       the three flash rows; the diagnostic run with
-     measures skew that the converter                   front end (sampler, CDAC, drivers, all three    the slave opened early is pending
-     does not have and no attenuation.                  slices and the main comparator) and takes the
-                                                        error against a C256 step in the same run.
-R7   Extraction time, and a fault in C16    serious    Budget CI at 60 minutes once drawn. The model   fault ``preamp_pair_swapped`` fails the noise
+R5   A ramp flash bench needs about an       serious    Bisection within one run, 7 steps from          bench ``flash`` (60 to 75 s of CPU a sample
+     hour a sample.                                     32 mV down to 0.5 mV, one flash cycle each.     with the extracted array, not 30 s); the
+                                                                                                        agreement run against a slow ramp is pending
+R6   A flash bench of the slices alone       serious    The flash bench places one front-end            the three flash rows; the diagnostic run with
+     measures skew that the converter                   subcircuit (sampler, CDAC, drivers,             the slave opened early is pending
+     does not have and no attenuation.                  decoupling, all three slices and the main
+                                                        comparator) three times and takes the error
+                                                        against a C256 step in the same run.
+R7   Extraction time, and a fault in C16     serious    Budget CI at 60 minutes once drawn. The model   fault ``preamp_pair_swapped`` fails the noise
      that moves nothing once the array                  fault is the preamp input pair with W and L     row (807 uV rms at tt in a design run of the
      is extracted.                                      exchanged.                                      noise bench); its effect on the model's SNDR
                                                                                                         is pending (model)
-R8   Unit capacitor and vref decoupling     moderate   Loads sized at 11.24 fF, 200 pF of MOS          staircase ``settle_error_lsb`` and
+R8   Unit capacitor and vref decoupling      moderate   Loads sized at 11.24 fF, 200 pF of MOS          staircase ``settle_error_lsb`` and
      sized on wrong values.                             decoupling, drivers judged by the top-plate     ``vref_lowest_v`` at every firing edge
                                                         error at the firing edge.                       (each edge is also printed in the bench log)
-D1   Routed delays between the sequencer    serious    The staircase runs with a 0.3 ns register       pending (flow): the interface constraints and
+D1   Routed delays between the sequencer     serious    The staircase runs with a 0.3 ns register       pending (flow): the interface constraints and
      and the DAC are not simulated, and                 delay, 0.1 ns bridges and real buffers. The     the routed worst-case delays in the staircase
      a 4 ns routed path leaves C64a 2.4                 flow is to constrain 1.0 ns to the DAC          come with the flow
      LSB off at comparison 2.                           controls and the half-cycle comparator paths.
-D2   The main comparator offset is never    serious    Bench ``comparator_offset`` finds the offset    project rows ``comparator_offset_c1``,
+D2   The main comparator offset is never     serious    Bench ``comparator_offset`` finds the offset    project rows ``comparator_offset_c1``,
      run under mismatch, though the error               by bisection at the common modes of             ``_c2`` and ``_c9``, 30 samples at every corner
      budget rests on it.                                comparisons 1, 2 and 9.
-D3   The model cannot see sampler           serious    The model is to take the sampling error of      pending (model)
+D3   The model cannot see sampler            serious    The model is to take the sampling error of      pending (model)
      distortion at 2.4 MHz.                             the transistor sampler on a coherent 2.4 MHz
                                                         sine at every corner before its SNDR.
 ==== ======================================= ========== =============================================== =================================================
@@ -77,7 +79,7 @@ R11  Rim units see fewer top-plate grid      serious    The met4 grid crosses th
      arms, so a group that holds the rim is             ring as between active units, without vias.     ``texsar_cdac.toml`` (0.25 LSB, every corner)
      0.45 to 0.55 LSB light.
 R12  The mismatch divider of the simulated   serious    Every MIM instance with m > 1 keeps             bench ``mim_mismatch``: 30 samples at tt gave
-     MIM model is ``mult``, not ``mf``.                 ``mult = m``. The extracted array lists each     0.263 fF of sigma for 256 single units and
+     MIM model is ``mult``, not ``mf``.                 ``mult = m``. The extracted array lists each    0.263 fF of sigma for 256 single units and
                                                         unit on its own.                                0.259 fF for one m = 256 instance
 R13  The CI budget rested on an extraction   minor      CI aims at 30 minutes and stays within 45, and  check times printed by ``signoff run`` in CI
      time that was wrong by two orders of               no fault is aimed at a row with samples.

@@ -12,44 +12,52 @@ case.
 1 Split of the tolerance region
 -------------------------------
 
-The measured column gives the first figure of each line on the schematic.
+The measured column gives the worst figure of each line over the three
+corners, with the CDAC as its Magic extraction wherever the array is in the
+bench.
 
 ============================================ ======== ======== ===========================================================
-Contribution                                 Budget   Budget   First measured figure
+Contribution                                 Budget   Budget   Measured
                                              (mV)     (LSB)
 ============================================ ======== ======== ===========================================================
-flash threshold error: offset, attenuation   60       32.6     worst of mean +- 3 sigma over 30 samples, 51.5 mV
-error and sampling skew                                        (-aVref/2 at ff_hot), 49.7 mV (zero at ss_cold) and
-                                                               -50.7 mV (+aVref/2 at ff_hot)
+flash threshold error: offset, attenuation   60       32.6     worst of mean +- 3 sigma over 30 samples, -39.5 mV
+error and sampling skew                                        (zero at ff_hot), 38.2 mV (+aVref/2 at ff_hot) and
+                                                               -34.7 mV (-aVref/2 at ff_hot), extracted array
 main comparator offset                       25       13.6     19.5 mV at 3 sigma over 30 samples (comparison 9 at
-                                                               ff_hot), bench ``comparator_offset``
-DAC and reference settling at comparison 1   10       5.4      0.13 LSB (0.24 mV) of top-plate movement over the 2 ns
-                                                               before any firing edge (staircase at tt; 0.025 LSB at
-                                                               ss_cold, 0.10 LSB at ff_hot)
+                                                               ff_hot), bench ``comparator_offset``, schematic
+DAC and reference settling at comparison 1   10       5.4      0.262 LSB (0.49 mV) of top-plate movement over the 2 ns
+                                                               before a firing edge (staircase at ss_cold; 0.044 LSB
+                                                               at tt, 0.025 LSB at ff_hot), extracted array
 comparator noise, 3 x 0.5 mV                 1.5      0.8      3 x 0.261 mV, bench ``noise`` at ff_hot and 105 C (an
-                                                               estimate from .noise)
+                                                               estimate from .noise), schematic
 margin                                       20.5     11.1
 total                                        117      64
 ============================================ ======== ======== ===========================================================
 
 The figures are from ``signoff run signoff/texsar.toml`` in ``.ci/run`` on a
-clean clone of commit 1ea86e0, all on the schematic. No line exceeds its
-budget. The measured worst cases add up to 72 mV (51.5 + 19.5 + 0.24 +
-0.78 mV), which leaves 45 mV of the 117 mV region unused.
+clean clone of commit 6a92ee1. No line exceeds its budget. The measured
+worst cases add up to 60 mV (39.5 + 19.5 + 0.49 + 0.78 mV), which leaves
+57 mV of the 117 mV region unused.
 
 2 Notes
 -------
 
-The attenuation error of the +-aVref/2 thresholds is systematic. The flash
-top plate carries a parasitic of about 6.5% of its 18-unit array (slave gate
-junctions, the StrongARM input pair and wiring, from a design run of the
-``flash_slice`` bench at tt) against about 1.6% on the main array (an
-attenuation of 0.875 from the C256 step of the flash bench), so both outer
-thresholds sit about 18 mV inside their ideal places (``signoff sim`` of the
-flash bench at tt without mismatch, -17.6 and +19.4 mV). That uses a
-third of the line's budget before offset and skew are added.
+The attenuation error of the +-aVref/2 thresholds is systematic, and is
+held apart from offset by the project rows ``flash_systematic_low``,
+``_zero`` and ``_high`` (+-15 mV without mismatch). The threshold arrays
+have 14 fixed and 4 shift units a side, the count that makes the flash
+plate's parasitic fraction follow the extracted main array's. In the same
+run the outer thresholds sit within 6.1 mV of their places and the zero
+threshold within 0.93 mV at every corner, so the mismatch figures above are
+almost all offset. Before the bootstrapped slaves and the new count the
+outer thresholds sat about 18 mV inside their places and the zero threshold
+20.6 mV off at ss_cold (Design failures, section 7).
 
 The settling figure bounds the error left at the firing edge for settling
 time constants up to 2.9 ns, which covers the bottom-plate drivers and the
 reference loop. It does not include the comparator kickback that follows the
-firing edge, because that acts after the decision has started.
+firing edge, because that acts after the decision has started. At the
+crossings sf_cold and ss_hot, outside the sign-off corners, the same figure
+is 2.04 and 1.02 LSB at comparisons 1 and 2 (Crossed corners, section 4.2).
+That is still inside this line's 5.4 LSB, so the codes stay right, but the
+cycle-time rule of 0.5 LSB fails there.
