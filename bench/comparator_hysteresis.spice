@@ -20,11 +20,16 @@
 * ==============================================================================
 * Front end
 * ==============================================================================
+* The converter core, with its interface cells, behind the bench's source
+* impedances. Its sequencer-side inputs come from this bench, and its clock
+* and reset inputs are held low.
+
+.include $ROOT/circuits/texsar_core.spice
 
 .subckt hysteresis_front vinp_src vinn_src sample_in thr_in fire_in cmpclk_in
 + cp256 cp128 cp64a cp64b cp32 cp16 cp8 cp4 cp2 cp1
 + cn256 cn128 cn64a cn64b cn32 cn16 cn8 cn4 cn2 cn1
-+ vref_src topp topn cmpp vdda vddd
++ vref_src vdda vddd
 
 * reference and inputs
 rref  vref_src vref_wire 1
@@ -34,49 +39,33 @@ cinp  vinp 0 2p
 rinn  vinn_src vinn 50
 cinn  vinn 0 2p
 
-* analog blocks as in the core
-xsampler vinp vinn topp topn sample vdda 0 texsar_sampler
-xcdac    topp topn p256 p128 p64a p64b p32 p16 p8 p4 p2 p1 n256 n128 n64a n64b n32 n16 n8 n4 n2 n1 vref 0 texsar_cdac
-xdrivers dp256 dp128 dp64a dp64b dp32 dp16 dp8 dp4 dp2 dp1 dn256 dn128 dn64a dn64b dn32 dn16 dn8 dn4 dn2 dn1
-+        p256 p128 p64a p64b p32 p16 p8 p4 p2 p1 n256 n128 n64a n64b n32 n16 n8 n4 n2 n1 vref 0 texsar_drivers
-xdecap   vref 0 texsar_vref_decap
-xflashh  topp topn sample thr  thrb fire fhp fhn vref vdda 0 texsar_flash_comparator
-xflashz  topp topn sample 0    0    fire fzp fzn vref vdda 0 texsar_flash_comparator
-xflashl  topp topn sample thrb thr  fire flp fln vref vdda 0 texsar_flash_comparator
-xcomparator topp topn cmpclk cmpp cmpn vdda 0 texsar_comparator
-cwtopp topp 0 13f
-cwtopn topn 0 13f
+* DAC controls, each through its own source resistance
+rp256 cp256 s_p256 50
+rp128 cp128 s_p128 50
+rp64a cp64a s_p64a 50
+rp64b cp64b s_p64b 50
+rp32 cp32 s_p32 50
+rp16 cp16 s_p16 50
+rp8 cp8 s_p8 50
+rp4 cp4 s_p4 50
+rp2 cp2 s_p2 50
+rp1 cp1 s_p1 50
+rn256 cn256 s_n256 50
+rn128 cn128 s_n128 50
+rn64a cn64a s_n64a 50
+rn64b cn64b s_n64b 50
+rn32 cn32 s_n32 50
+rn16 cn16 s_n16 50
+rn8 cn8 s_n8 50
+rn4 cn4 s_n4 50
+rn2 cn2 s_n2 50
+rn1 cn1 s_n1 50
 
-* driver inputs, each through its own source resistance
-rp256 cp256 dp256 50
-rp128 cp128 dp128 50
-rp64a cp64a dp64a 50
-rp64b cp64b dp64b 50
-rp32 cp32 dp32 50
-rp16 cp16 dp16 50
-rp8 cp8 dp8 50
-rp4 cp4 dp4 50
-rp2 cp2 dp2 50
-rp1 cp1 dp1 50
-rn256 cn256 dn256 50
-rn128 cn128 dn128 50
-rn64a cn64a dn64a 50
-rn64b cn64b dn64b 50
-rn32 cn32 dn32 50
-rn16 cn16 dn16 50
-rn8 cn8 dn8 50
-rn4 cn4 dn4 50
-rn2 cn2 dn2 50
-rn1 cn1 dn1 50
-
-* interface cells as in the core
-xbsample sample_in 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4
-xbthr    thr_in    0 0 vddd vddd thr    sky130_fd_sc_hd__buf_2
-xithr    thr       0 0 vddd vddd thrb   sky130_fd_sc_hd__inv_2
-xbfire   fire_in   0 0 vddd vddd fire   sky130_fd_sc_hd__buf_2
-xbcmpclk cmpclk_in 0 0 vddd vddd cmpclk sky130_fd_sc_hd__buf_2
-xqcmpp cmpp 0 0 vddd vddd qcmpp sky130_fd_sc_hd__buf_2
-xqcmpn cmpn 0 0 vddd vddd qcmpn sky130_fd_sc_hd__buf_2
+xcore vinp vinn vref 0 0 vdda 0 vddd 0 s_clk s_rstn
++ sample_in thr_in fire_in cmpclk_in
++ s_p256 s_p128 s_p64a s_p64b s_p32 s_p16 s_p8 s_p4 s_p2 s_p1
++ s_n256 s_n128 s_n64a s_n64b s_n32 s_n16 s_n8 s_n4 s_n2 s_n1
++ q_cmpp q_cmpn q_flashh q_flashz q_flashl texsar_core
 .ends
 
 * ==============================================================================
@@ -118,11 +107,11 @@ vinnb vinnb_src 0 {common}
 xa vinpa_src vinna_src sample_in thr_in fire_in cmpclk_in
 + early early early 0 early 0 early 0 early late
 + 0 0 0 early 0 early 0 early 0 0
-+ vref_src toppa topna cmppa vdda vddd hysteresis_front
++ vref_src vdda vddd hysteresis_front
 xb vinpb_src vinnb_src sample_in thr_in fire_in cmpclk_in
 + early early early 0 early 0 early 0 early 0
 + 0 0 0 early 0 early 0 early 0 late
-+ vref_src toppb topnb cmppb vdda vddd hysteresis_front
++ vref_src vdda vddd hysteresis_front
 
 * The preamplifier hands the latch only a few millivolts at ff_hot, which the
 * default relative tolerance of 1e-3 does not resolve, so it is tightened.
@@ -130,7 +119,7 @@ xb vinpb_src vinnb_src sample_in thr_in fire_in cmpclk_in
 
 .control
 set num_threads=1
-save v(toppa) v(topna) v(toppb) v(topnb) v(cmppa) v(cmppb)
+save v(xa.xcore.topp) v(xa.xcore.topn) v(xb.xcore.topp) v(xb.xcore.topn) v(xa.xcore.cmpp) v(xb.xcore.cmpp)
 
 let supply = @vdda[dc]
 let reference = @vrefs[dc]
@@ -171,22 +160,33 @@ while trial < 7
   let held9 = vector(2)
   let out8 = vector(2)
   let out9 = vector(2)
-  let index = 0
-  foreach copy a b
-    meas tran value find v(topp$copy) at=$&fire8
-    let held8[index] = value
-    meas tran value find v(topn$copy) at=$&fire8
-    let held8[index] = held8[index] - value
-    meas tran value find v(topp$copy) at=$&fire9
-    let held9[index] = value
-    meas tran value find v(topn$copy) at=$&fire9
-    let held9[index] = held9[index] - value
-    meas tran value find v(cmpp$copy) at=$&read8
-    let out8[index] = value
-    meas tran value find v(cmpp$copy) at=$&read9
-    let out9[index] = value
-    let index = index + 1
-  end
+  * copy a
+  meas tran value find v(xa.xcore.topp) at=$&fire8
+  let held8[0] = value
+  meas tran value find v(xa.xcore.topn) at=$&fire8
+  let held8[0] = held8[0] - value
+  meas tran value find v(xa.xcore.topp) at=$&fire9
+  let held9[0] = value
+  meas tran value find v(xa.xcore.topn) at=$&fire9
+  let held9[0] = held9[0] - value
+  meas tran value find v(xa.xcore.cmpp) at=$&read8
+  let out8[0] = value
+  meas tran value find v(xa.xcore.cmpp) at=$&read9
+  let out9[0] = value
+
+  * copy b
+  meas tran value find v(xb.xcore.topp) at=$&fire8
+  let held8[1] = value
+  meas tran value find v(xb.xcore.topn) at=$&fire8
+  let held8[1] = held8[1] - value
+  meas tran value find v(xb.xcore.topp) at=$&fire9
+  let held9[1] = value
+  meas tran value find v(xb.xcore.topn) at=$&fire9
+  let held9[1] = held9[1] - value
+  meas tran value find v(xb.xcore.cmpp) at=$&read8
+  let out8[1] = value
+  meas tran value find v(xb.xcore.cmpp) at=$&read9
+  let out9[1] = value
 
   let index = 0
   while index < 2
