@@ -4,6 +4,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts measure.tcl]
+source [file join $root scripts model_runs.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_VREF} {
     if {![info exists env($name)]} { puts stderr "staircase: $name is not set"; exit 1 }
@@ -104,10 +105,41 @@ wrdata [file join $dir staircase.dat] v(clk) v(xcore.cmpclk) v(xcore.cmpp) v(xco
 .end"
 close $channel
 
+# transistor run, with the model's block runs beside it
+# The block runs take two processes, so that with the transistor run the
+# staircase holds three.
 set log [file join $dir staircase.log]
-if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
-    puts stderr "staircase: ngspice failed: $message"
+set transistors [open "|ngspice -b [list $deck] 2>@1" r]
+fconfigure $transistors -blocking 0
+set transistor_text ""
+proc transistor_output {} {
+    global transistors transistor_text transistor_done
+    append transistor_text [read $transistors]
+    if {![eof $transistors]} return
+    fconfigure $transistors -blocking 1
+    if {[catch {close $transistors} message]} {
+        puts stderr "staircase: ngspice failed: $message"
+    }
+    set transistor_done 1
 }
+fileevent $transistors readable transistor_output
+
+set block_runs::limit 2
+if {[catch {
+    model_runs::queue
+    set parameters [model_runs::parameters [block_runs::run] $vref]
+    dict set parameters NOISE_ON 1'b0
+    set model_codes [model_runs::simulate $dir staircase_model $parameters \
+        [list levels [lmap level $levels {expr {$level * $lsb_nominal}}]]]
+} message]} {
+    puts stderr "staircase: model: $message"
+    set model_codes {}
+}
+
+if {![info exists transistor_done]} { vwait transistor_done }
+set channel [open $log w]
+puts -nonewline $channel $transistor_text
+close $channel
 set names {clk cmpclk cmpp cmpn topp topn vref sample dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 ivdda ivref}
 if {[catch {set table [measure::read_table [file join $dir staircase.dat] $names]} message]} {
     puts stderr "staircase: $message"
@@ -175,8 +207,21 @@ set from [expr {$start * 1e-9}]
 set to   [expr {($start + [llength $levels] * $conversion) * 1e-9}]
 set power [expr {-($vdd * [measure::average $time [wave ivdda] $from $to] + $vref * [measure::average $time [wave ivref] $from $to]) * 1e6}]
 
+# model agreement
+# The model runs the same levels with this corner's block runs and its noise
+# off, because transistors are silent in transient.
+set model_error {}
+set channel [open [file join $dir staircase_codes.csv] w]
+puts $channel "level_lsb,input_v,code,model_code"
+foreach level $levels code $codes model_code $model_codes {
+    puts $channel [format "%d,%.6f,%d,%s" $level [expr {$level * $lsb_nominal}] $code $model_code]
+    if {$model_code ne ""} { lappend model_error [expr {abs($model_code - $code)}] }
+}
+close $channel
+
 # figures
 puts "staircase codes: [join $codes]"
+puts "model codes: [join $model_codes]"
 puts "inl_lsb = [format %.3f $inl]"
 puts "lsb_mv = [format %.4f [expr {$lsb * 1e3}]]"
 puts "cycle_ns = [format %.3f $cycle_worst]"
@@ -186,3 +231,9 @@ puts "wrong_decisions = $wrong"
 puts "settle_error_lsb = [format %.3f $settle_worst]"
 puts "vref_lowest_v = [format %.4f $vref_lowest]"
 puts "power_uw = [format %.2f $power]"
+if {[llength $model_error] == [llength $codes]} {
+    puts "model_error_lsb = [lindex [measure::worst $model_error] 0]"
+} else {
+    puts stderr "staircase: the model gave no codes, so no model_error_lsb"
+    exit 1
+}

@@ -254,6 +254,19 @@ end or of the ``flash_slice`` bench on the schematic.
    figure at 1.9957 V and moved the slave opening from 0.48 to 0.57 ns, so it
    was not kept.
 
+7.11 Boosted slave gate at ss, -40 C and 1.98 V (open)
+   The stress run of ``flash_slice`` at ss_cold and 1.98 V read 2.098 V on
+   the slave switches, between the boosted gate and the flash plate, as
+   tracking starts after a 1.4 V input step. The gate rides 1.86 V above the
+   top plate while the flash plate still lags it by about 0.24 V. A smaller
+   boost capacitor lowers the gate. Of 5 x 5 um (kept), 4 x 4 um and
+   3 x 3 um, the smallest brought the switches to 1.833 V (4 x 4 um: 2.002
+   V), but the row still read 2.006 V from the edge spike on the hold node
+   of 7.10, and at ss_cold and 1.62 V the weaker gate let the slave's
+   sampling error of the slice bench grow from -1.3 to -9.4 mV and the
+   flash plate's parasitic fraction from 2.53% to 2.96%. The capacitor was left
+   at 5 x 5 um. This is the first recorded attempt on the row.
+
 8 Crossed corners
 -----------------
 
@@ -290,3 +303,26 @@ on the schematic with the CDAC as its extraction.
    2.098 V at ss, -40 C and 1.98 V with high capacitance. Both are project
    rows at ss_cold and 1.98 V, open in ``signoff/pending``.
 
+9 Model
+-------
+
+9.1 Planted preamplifier fault above the SNDR limit
+   The preamplifier pair with W and L exchanged raises the noise estimate to
+   745 uV rms at ff_hot, and the model bench on that copy gave 56.39 dB of
+   SNDR against 59.81 dB without it, above the 56 dB limit. With 0.53 mV of
+   quantisation noise, a noise of about 0.77 mV rms would be needed. The
+   fault's entry aimed at ``sndr`` therefore stays uncaught and is listed in
+   ``signoff/pending``, and a second circuit slip that the model does see is
+   planted: the sampler's positive bootstrap capacitor drawn 16 x 1.6 um
+   instead of 16 x 16 um, which gave 19.3 dB at ss_cold.
+
+
+9.2 Model gain from the array alone
+   The first staircase with the model read 3 LSB of model error at tt (model
+   codes 46 and 977 at -470 and +470 LSB, transistors 43 and 980). The model
+   took its attenuation from the weight bench, which holds the drawn array
+   without the sampler, slave, comparator and wiring loads, so its gain was
+   0.6% low. The model now takes the attenuation from the flash run's C256
+   step, made with every load in place, and the weight bench's ratios. On
+   the same transistor codes it then differs by at most 1 LSB (0.85804
+   against 0.86288).
