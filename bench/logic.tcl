@@ -1,5 +1,5 @@
 # ==============================================================================
-# logic.tcl   sequencer reset test in Icarus
+# logic.tcl   sequencer reset test and model bench in Icarus
 # ==============================================================================
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -64,3 +64,29 @@ endmodule"
     incr unknowns $count
 }
 puts "reset_unknowns = $unknowns"
+
+# self-checking bench around the model
+# The model runs with its ideal defaults, so every code without a forced
+# undecided comparison must lie within 1 LSB of the ideal transfer.
+set vvp [file join $dir logic_tb.vvp]
+set sources [list [file join $root bench logic_tb.sv] [file join $rtl texsar_sequencer.sv] [file join $rtl texsar_analog_model.sv]]
+if {[catch {exec iverilog -g2012 -s logic_tb -o $vvp {*}$sources} message]} {
+    puts stderr "logic: iverilog failed on the model bench: $message"
+    exit 1
+}
+if {[catch {exec vvp -n $vvp} output]} {
+    puts stderr "logic: the model bench did not finish: $output"
+    exit 1
+}
+puts [join [lrange [split [string trim $output] \n] 0 end-1] \n]
+if {![regexp {conversions (\d+) failures (\d+)} $output -> conversions failures]} {
+    puts stderr "logic: no result from the model bench"
+    exit 1
+}
+if {$conversions == 0} {
+    puts stderr "logic: the model bench converted nothing"
+    exit 1
+}
+puts "conversions = $conversions"
+puts "failures = $failures"
+
