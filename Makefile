@@ -9,7 +9,7 @@ RTL      := rtl/texsar_cosim.v rtl/texsar_sequencer.sv
 LAYOUT   := build/layout/texsar_cdac.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout plots staircase crossed signoff test clean
+.PHONY: all cosim layout flow plots staircase crossed signoff test clean
 
 all: staircase
 
@@ -26,6 +26,10 @@ layout: $(LAYOUT)
 $(LAYOUT): scripts/cdac_layout.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/cdac_layout.tcl < /dev/null
 	test -s $(LAYOUT)
+
+# sequencer through the OpenROAD flow, routed in build/flow
+flow:
+	tclsh flow/run.tcl
 
 # picture of the array for the documents
 plots: $(LAYOUT)
