@@ -44,6 +44,11 @@ crossed: $(COSIM) $(LAYOUT)
 	signoff sim bench/crossed/texsar_crossed.toml sampler_settle sampler_stress comparator \
 	    comparator_offset noise flash_slice flash cdac_weights vref_decap staircase --out build/crossed -j 2
 
+# datasheet plots from the last sign-off run of the converter
+.PHONY: datasheet
+datasheet:
+	tclsh scripts/datasheet_plots.tcl build/signoff/texsar
+
 # every check of every configuration
 signoff: $(COSIM) $(LAYOUT)
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
