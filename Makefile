@@ -9,7 +9,7 @@ RTL      := rtl/texsar_cosim.v rtl/texsar_sequencer.sv
 LAYOUT   := build/layout/texsar_cdac.gds
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all cosim layout flow plots staircase crossed signoff test clean
+.PHONY: all cosim layout flow plots staircase crossed early-slave signoff test clean
 
 all: staircase
 
@@ -48,6 +48,10 @@ crossed: $(COSIM) $(LAYOUT)
 .PHONY: datasheet
 datasheet:
 	tclsh scripts/datasheet_plots.tcl build/signoff/texsar
+
+# flash bench with the slaves opened before the master, at tt
+early-slave: $(LAYOUT)
+	tclsh scripts/early_slave.tcl
 
 # every check of every configuration
 signoff: $(COSIM) $(LAYOUT)

@@ -11,8 +11,8 @@ not covered yet and stands in ``signoff/pending``.
 ----------
 
 R1 to R8 were found before design work, D1 to D3 in a later reading of the
-plan and the specification, and R9 to R13 in the reading of the drawn-array
-step.
+plan and the specification, R9 to R13 in the reading of the drawn-array
+step, and R14 and R15 in the reading of the model and flow step.
 
 ==== ======================================= ========== =============================================== =================================================
 ID   Failing case                            Severity   Fix                                             Covered by
@@ -35,15 +35,15 @@ R4   The first conversion after reset is     serious    Reset holds the converte
 R5   A ramp flash bench needs about an       serious    Bisection within one run, 7 steps from          bench ``flash`` (60 to 75 s of CPU a sample
      hour a sample.                                     32 mV down to 0.5 mV, one flash cycle each.     with the extracted array, not 30 s); the
                                                                                                         agreement run against a slow ramp is pending
-R6   A flash bench of the slices alone       serious    The flash bench places one front-end            the three flash rows; the diagnostic run with
-     measures skew that the converter                   subcircuit (sampler, CDAC, drivers,             the slave opened early is pending
-     does not have and no attenuation.                  decoupling, all three slices and the main
-                                                        comparator) three times and takes the error
+R6   A flash bench of the slices alone       serious    The flash bench places one front-end            the three flash rows; ``make early-slave``
+     measures skew that the converter                   subcircuit (sampler, CDAC, drivers,             runs the bench at tt with the slaves opened
+     does not have and no attenuation.                  decoupling, all three slices and the main       1.59 ns before the master, and error_zero_mv
+                                                        comparator) three times and takes the error     moves from +0.30 to +22.08 mV
                                                         against a C256 step in the same run.
 R7   Extraction time, and a fault in C16     serious    Budget CI at 60 minutes once drawn. The model   fault ``preamp_pair_swapped`` fails the noise
      that moves nothing once the array                  fault is the preamp input pair with W and L     row (807 uV rms at tt in a design run of the
      is extracted.                                      exchanged.                                      noise bench); its effect on the model's SNDR
-                                                                                                        is pending (model)
+                                                                                                        falls short of the limit (R15)
 R8   Unit capacitor and vref decoupling      moderate   Loads sized at 11.24 fF, 200 pF of MOS          staircase ``settle_error_lsb`` and
      sized on wrong values.                             decoupling, drivers judged by the top-plate     ``vref_lowest_v`` at every firing edge
                                                         error at the firing edge.                       (each edge is also printed in the bench log)
@@ -69,8 +69,9 @@ ID   Failing case                            Severity   Fix                     
 R9   A slave that opens late shares its      serious    The slave opens 0.2 to 1 ns after the master.   project row ``flash_slave_delay`` (0.2 to 1 ns,
      lag's charge with the held top plate,              It is a bootstrapped nfet like the master, so   every corner, bench ``flash`` without samples);
      which turns a correctable skew into                its resistance is low and flat and the flash    rows ``flash_systematic_zero`` for the skew that
-     distortion (HD3 near -62 dBc at                    lag stays small without later timing.           is left; the sampling-error bench on a 2.4 MHz
-     ss_cold).                                                                                          sine is pending (model)
+     distortion (HD3 near -62 dBc at                    lag stays small without later timing.           is left; project row ``sampling_thd`` (-66 dB,
+     ss_cold).                                                                                          every corner) on the held samples of a 2.4 MHz
+                                                                                                        sine
 R10  A fixed MIM of another size than the    serious    Threshold arrays of 2 x 2 um units only, 14     project rows ``flash_systematic_low``,
      unit drifts against the array across               fixed and 4 shift units a side, the count       ``_zero`` and ``_high`` (+-15 mV, every corner,
      corners, by about 27 mV at the outer               taken against the extracted array at all        no mismatch), and the fault
@@ -84,6 +85,20 @@ R12  The mismatch divider of the simulated   serious    Every MIM instance with 
 R13  The CI budget rested on an extraction   minor      CI aims at 30 minutes and stays within 45, and  check times printed by ``signoff run`` in CI
      time that was wrong by two orders of               no fault is aimed at a row with samples.
      magnitude.
+R14  The 1.0 ns control budget from the clk  moderate   The budgets count from the edge at the flops,   rows ``flow_setup_slack`` and
+     pin cannot be met at ss_n40C_1v60: the             with 1.0 ns allowed for the tree, which         ``flow_hold_slack``; the staircase runs with the
+     tree takes 0.8 ns, a flop 0.84 ns and a            measures 0.7 to 0.8 ns. The flops drive the     routed worst-case delays (controls 1.805 ns,
+     port buffer 0.3 ns, so the first routed            ports unbuffered, and the strobes get 1.5 ns. A strobes 2.369 ns) in its bridges, and its
+     run had -0.92 ns of setup slack on the             late strobe shifts the comparison window but    ``cycle_time`` and ``conversion_time`` rows hold
+     controls and -1.41 ns on the strobes.              not the settling time, because the controls and at every corner
+                                                        the strobes leave the same tree.
+R15  The planned model fault does not pull   moderate   The preamplifier fault keeps its entry on the   ``faults`` of ``signoff run``:
+     the model's SNDR below 56 dB. With W               noise row. The model's fault is a sampler slip  ``sampler_boost_capacitor`` fails ``sndr``
+     and L exchanged the noise estimate is              that the model does see, its bootstrap
+     745 uV rms at ff_hot, and the model                capacitor drawn 16 x 1.6 um instead of 16 x 16
+     gives 56.39 dB, because 0.77 mV would              um (19.3 dB at ss_cold).
+     be needed beside 0.53 mV of
+     quantisation noise.
 ==== ======================================= ========== =============================================== =================================================
 
 2 Departures from the plan
@@ -110,3 +125,17 @@ vssa, not on met2 or met3. Magic keeps other met3 1.34 um from a MIM, and
 unshielded lanes took enough top-plate fringe to move the weights by
 1.2 LSB (Design failures, section 6.1).
 
+
+The model's block runs depart from the benches of the same names in three
+ways, to keep the model bench within 2 minutes a corner. The flash run
+bisects in 4 steps instead of 7, which places each threshold to about 4 mV
+inside the 117 mV redundancy range. The noise run is made at the corner's
+own temperature, not at the 105 C of the noise row, because the model
+predicts the converter at that corner. The sampling-error bench takes 11
+samples 37.9 ns apart, on 11 equally spaced phases of the sine, so its
+bootstrap capacitors recharge for 12.9 ns instead of 175 ns between samples.
+
+The model takes its attenuation from the flash run's C256 step, made with
+the sampler, the slaves, the comparator and the wiring estimate on the top
+plates, and takes the group weights from the weight bench of the array
+alone (Design failures, section 9.2).

@@ -311,11 +311,11 @@ on the schematic with the CDAC as its extraction.
    745 uV rms at ff_hot, and the model bench on that copy gave 56.39 dB of
    SNDR against 59.81 dB without it, above the 56 dB limit. With 0.53 mV of
    quantisation noise, a noise of about 0.77 mV rms would be needed. The
-   fault's entry aimed at ``sndr`` therefore stays uncaught and is listed in
-   ``signoff/pending``, and a second circuit slip that the model does see is
-   planted: the sampler's positive bootstrap capacitor drawn 16 x 1.6 um
-   instead of 16 x 16 um, which gave 19.3 dB at ss_cold.
-
+   clean-clone CI run of 23bcb57 kept an entry of that fault aimed at
+   ``sndr``, and it was not caught. The model's fault is now a second
+   circuit slip that the model does see, the sampler's positive bootstrap
+   capacitor drawn 16 x 1.6 um instead of 16 x 16 um, which gave 19.3 dB at
+   ss_cold. The preamplifier fault keeps its entry on the noise row.
 
 9.2 Model gain from the array alone
    The first staircase with the model read 3 LSB of model error at tt (model
