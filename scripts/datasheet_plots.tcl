@@ -342,10 +342,10 @@ proc datasheet::run_label {run} {
     } else {
         set name [file tail $run]
     }
-    if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+    if {[catch {exec git -C $run rev-parse --short HEAD} commit]} {
         return "generated from sign-off run $name"
     }
-    set changes [exec git -C $root status --porcelain --untracked-files=no]
+    set changes [exec git -C $run status --porcelain --untracked-files=no]
     set changed [lsearch -all -inline -not -regexp [split $changes \n] {doc/[^/]+\.png$}]
     set suffix [expr {$changed eq "" ? "" : " with local changes"}]
     return "generated from sign-off run $name of commit $commit$suffix"
