@@ -113,9 +113,10 @@ xb vinpb_src vinnb_src sample_in thr_in fire_in cmpclk_in
 + 0 0 0 early 0 early 0 early 0 late
 + vref_src vdda vddd hysteresis_front
 
-* The preamplifier hands the latch only a few millivolts at ff_hot, which the
-* default relative tolerance of 1e-3 does not resolve, so it is tightened.
-.options reltol=1e-4
+* The preamplifier hands the latch only a few millivolts at ff_hot. With the
+* whole core the trip read 0.52 LSB there at a relative tolerance of 1e-4,
+* 0.142 LSB at 1e-5 and 0.142 LSB at 1e-6, so the bench runs at 1e-5.
+.options reltol=1e-5
 
 .control
 set num_threads=1

@@ -169,6 +169,17 @@ named. CI does not repeat them.
    0.245 LSB against 0.081 LSB with the original drivers. The drivers were
    left as they were.
 
+5.4 Trip bench on the whole core at ff_hot
+   Once the trip bench drove ``texsar_core`` itself instead of its own copy
+   of the core's wiring, the clean-clone CI run of 23bcb57 read 0.520 LSB at
+   ff_hot against 0.25 LSB (copies a and b -0.520 and -0.505 LSB), where the
+   copy had read 0.082 LSB. Both copies moved the same way, which no settling
+   or kick of the late C1 step does, and the preamplifier hands the latch
+   only about 2 mV there. At a relative tolerance of 1e-5 the core bench
+   read 0.142 LSB, and at 1e-6 0.142 LSB again, so the figure of 1e-4 was
+   the solver's. The bench now runs at 1e-5, about 40% longer. The
+   staircase stays at 1e-4 because it sets the length of CI.
+
 6 Drawn CDAC
 ------------
 
