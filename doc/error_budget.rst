@@ -25,9 +25,9 @@ error and sampling skew                                        (zero at ff_hot),
                                                                -34.7 mV (-aVref/2 at ff_hot), extracted array
 main comparator offset                       25       13.6     19.5 mV at 3 sigma over 30 samples (comparison 9 at
                                                                ff_hot), bench ``comparator_offset``, schematic
-DAC and reference settling at comparison 1   10       5.4      0.262 LSB (0.49 mV) of top-plate movement over the 2 ns
-                                                               before a firing edge (staircase at ss_cold; 0.044 LSB
-                                                               at tt, 0.025 LSB at ff_hot), extracted array
+DAC and reference settling at comparison 1   10       5.4      0.099 LSB (0.18 mV) of top-plate movement over the 2 ns
+                                                               before a firing edge (staircase at ff_hot; 0.093 LSB
+                                                               at tt, 0.078 LSB at ss_cold), extracted array
 comparator noise, 3 x 0.5 mV                 1.5      0.8      3 x 0.261 mV, bench ``noise`` at ff_hot and 105 C (an
                                                                estimate from .noise), schematic
 margin                                       20.5     11.1
@@ -35,11 +35,36 @@ total                                        117      64
 ============================================ ======== ======== ===========================================================
 
 The figures are from ``signoff run signoff/texsar.toml`` in ``.ci/run`` on a
-clean clone of commit 6a92ee1. No line exceeds its budget. The measured
-worst cases add up to 60 mV (39.5 + 19.5 + 0.49 + 0.78 mV), which leaves
-57 mV of the 117 mV region unused.
+clean clone of commit 4927e9e, whose staircase runs with the routed delays
+of the sequencer's outputs. No line exceeds its budget. The measured worst
+cases add up to 60 mV (39.5 + 19.5 + 0.18 + 0.78 mV), which leaves 57 mV of
+the 117 mV region unused.
 
-2 Notes
+2 SNDR
+------
+
+SNDR at 2.4 MHz and -1 dBFS is taken from the model, whose parameters come
+from block runs at each corner in the same command (model bench, same run).
+The table below gives the terms that the model holds.
+
+================================== =========== =========== =========== ===========================
+Term                               tt          ss_cold     ff_hot      Source
+================================== =========== =========== =========== ===========================
+comparator noise at the corner's   177 uV rms  116 uV rms  261 uV rms  bench ``noise`` at the
+own temperature                                                        corner's temperature
+THD of the held samples            -85.9 dB    -78.2 dB    -90.8 dB    bench ``sampling_error``
+SFDR of the model                  83.6 dB     82.1 dB     84.2 dB     model
+SNDR of the model                  60.43 dB    60.77 dB    59.81 dB    model
+================================== =========== =========== =========== ===========================
+
+With 0.53 mV of quantisation noise and a signal of 0.59 V rms, quantisation
+alone allows 61.0 dB, and the comparator noise of ff_hot brings it to about
+60.1 dB. The model's 59.8 dB also holds the weight errors of the array and
+the sampling error. Distortion is 15 dB or more below the noise at every corner, so the
+budget's -66 dBc for distortion holds with margin. The plan's estimate of
+58 dB assumed 0.35 mV of comparator noise at every corner.
+
+3 Notes
 -------
 
 The attenuation error of the +-aVref/2 thresholds is systematic, and is
