@@ -265,6 +265,24 @@ end or of the ``flash_slice`` bench on the schematic.
    figure at 1.9957 V and moved the slave opening from 0.48 to 0.57 ns, so it
    was not kept.
 
+   Saved waveforms of the stress run show two overshoots at the start of
+   tracking. slave1 rises 30 mV past vdda as sample rises, which puts 1.990 V
+   between slave1 and the bottom plate of the bootstrap capacitor, and hold
+   rises 15 mV past vdda (1.995 V) as slave2 rises, before it falls. Both
+   are gate-drain coupling of a fast input edge into an inverter's output.
+   Two more attempts were made on the hold node, and neither was kept:
+
+   ===================================================================== ==========
+   Change                                                                vmax_v
+   ===================================================================== ==========
+   starting point                                                        1.9958 V
+   1 um wide bottom-plate pull-down (above)                              1.9957 V
+   1 x 1 um nfet gate as a load on hold (8 fF)                           1.9947 V
+   slave2 pull-up at L = 0.6 um instead of 0.3 um, a slower rising edge  1.9934 V
+   ===================================================================== ==========
+
+   Each left the slave1 overshoot, which follows the edge of sample itself.
+
 7.11 Boosted slave gate at ss, -40 C and 1.98 V (open)
    The stress run of ``flash_slice`` at ss_cold and 1.98 V read 2.098 V on
    the slave switches, between the boosted gate and the flash plate, as
@@ -276,7 +294,8 @@ end or of the ``flash_slice`` bench on the schematic.
    of 7.10, and at ss_cold and 1.62 V the weaker gate let the slave's
    sampling error of the slice bench grow from -1.3 to -9.4 mV and the
    flash plate's parasitic fraction from 2.53% to 2.96%. The capacitor was left
-   at 5 x 5 um. This is the first recorded attempt on the row.
+   at 5 x 5 um. This is the first recorded attempt on the row. The second,
+   the 8 fF load on hold of 7.10, read 2.089 V.
 
 8 Crossed corners
 -----------------

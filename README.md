@@ -25,7 +25,11 @@ sampling and nine of comparisons.
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file.
 `texsar_core.spice` wires them with the sky130_fd_sc_hd cells that buffer
 every line between the sequencer and the analog blocks. The sequencer in
-`rtl/` runs inside ngspice through d_cosim and Verilator.
+`rtl/` runs inside ngspice through d_cosim and Verilator, with the routed
+delays of its outputs from the stock OpenROAD flow (`flow/`). The
+real-number model `rtl/texsar_analog_model.sv` runs with the same sequencer
+in Icarus for the chip's top-level simulations, with parameters from block
+runs at each corner.
 
 | Cell | Function |
 |---|---|
@@ -48,26 +52,32 @@ built layout.
 ## 2 Results
 
 The table below gives the figures of one sign-off run, `signoff run` of both
-configurations in `.ci/run` on a clean clone of commit 6a92ee1. The converter
+configurations in `.ci/run` on a clean clone of commit 4927e9e. The converter
 rows simulate the schematic blocks with the CDAC as its Magic extraction
 (source "extracted array"), and the block rows the schematic of that block
-alone. No figure is from the model, which is not built yet. Flash and offset
+alone. Model rows come from the real-number model with the parameters of
+block runs made at the same corner in the same command. Flash and offset
 figures are the worse end of mean +- 3 sigma over 30 fixed-seed mismatch
 samples a corner.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
 | staircase INL, 10 levels | 0.56 LSB | 0.40 LSB | 0.43 LSB | 1.5 LSB at tt, 3 LSB | extracted array |
-| comparison cycle | 10.49 ns | 12.23 ns | 10.02 ns | 16.7 ns | extracted array |
-| conversion | 193.8 ns | 195.4 ns | 193.4 ns | 200 ns | extracted array |
+| comparison cycle | 12.56 ns | 14.29 ns | 12.07 ns | 16.7 ns | extracted array |
+| conversion | 195.9 ns | 197.4 ns | 195.4 ns | 200 ns | extracted array |
 | decisions against the top plates | 0 | 0 | 0 | 0 (project row) | extracted array |
 | power, 5 MS/s | 79.2 uW | | | 250 uW at tt | extracted array |
+| SNDR, 2.4 MHz at -1 dBFS | 60.43 dB | 60.77 dB | 59.81 dB | 56 dB | model |
+| SFDR, 2.4 MHz (stretch) | 83.64 dB | 82.06 dB | 84.23 dB | 68 dB | model |
+| DNL, noise on (stretch) | 0.173 LSB | 0.164 LSB | 0.409 LSB | 0.5 LSB | model |
+| model against transistor codes, staircase | 1 LSB | 1 LSB | 0 LSB | 2 LSB | model and extracted array |
+| THD of the held samples, 2.4 MHz | -85.9 dB | -78.2 dB | -90.8 dB | -66 dB (project row) | extracted array |
 | flash error, -aVref/2 | -33.1 mV | -31.4 mV | -34.7 mV | +-60 mV | extracted array, mismatch |
 | flash error, zero | -37.9 mV | 37.9 mV | -39.5 mV | +-60 mV | extracted array, mismatch |
 | flash error, +aVref/2 | 37.0 mV | 37.3 mV | 38.2 mV | +-60 mV | extracted array, mismatch |
 | flash systematic error, -aVref/2, zero, +aVref/2 | -5.4, 0.3, 5.0 mV | -3.8, 0.9, 3.7 mV | -6.0, 0.5, 6.1 mV | +-15 mV (project rows) | extracted array |
 | slave opening after the master | 0.41 ns | 0.73 ns | 0.26 ns | 0.2 to 1 ns (project row) | extracted array |
-| comparison 9 trip on the array | 0.014 LSB | 0.013 LSB | 0.082 LSB | 0.25 LSB (project row) | extracted array |
+| comparison 9 trip on the array | 0.017 LSB | 0.015 LSB | 0.142 LSB | 0.25 LSB (project row) | extracted array |
 | comparator noise at 105 C (estimate from .noise) | 224 uV rms | 192 uV rms | 261 uV rms | 500 uV rms | schematic |
 | main comparator offset, comparison 9 | 18.3 mV | 18.7 mV | 19.5 mV | +-25 mV (project row) | schematic, mismatch |
 | sampler device voltage | 1.86 V | 1.69 V | 2.04 V (not met) | 1.98 V (project row) | schematic |
@@ -75,24 +85,46 @@ samples a corner.
 | slave bootstrap device voltage | 1.89 V | 1.91 V | 2.00 V (not met) | 1.98 V (project row) | schematic |
 | slave bootstrap device voltage at 1.98 V | | 2.10 V (not met) | | 1.98 V (project row) | schematic |
 | CDAC group-weight error | 0.026 LSB | 0.022 LSB | 0.031 LSB | 0.25 LSB (project row) | extracted array |
+| sequencer bench around the model, failed checks | 0 | | | 0 | RTL and model in Icarus |
 | sequencer outputs unknown after reset | 0 | | | 0 | RTL in Icarus |
-| SNDR, model agreement, DNL, SFDR | not built | | | 56 dB, 2 LSB, 0.5 LSB, 68 dB | model |
-| routed sequencer violations and slack | not built | | | 0, 0 ns | flow |
+| routed sequencer violations | 0 | | | 0 | flow |
+| setup slack at ss_n40C_1v60, hold slack at ff_100C_1v95, 5% derate | 0.045 ns, 0.224 ns | | | 0 ns | flow |
 
 `texsar_cdac.toml` ended SIGNOFF PASS, with DRC and LVS clean, the
 extraction, the weight row and the planted wrong-group fault caught by LVS.
 The drawn array is 224 x 125 um (27,995 um2). `texsar.toml` ended SIGNOFF
-OPEN with 19 of 29 rows met, and every row not met stands in
-`signoff/pending` with its reason. Both of its planted faults were caught:
-the preamplifier pair with W and L exchanged by the noise row (881 uV rms),
-and the flash threshold array that switches 3 units by
-`flash_systematic_high` (-45.9 mV). The run took 34.5 minutes on 8 cores in
-all, of which `texsar.toml` took about 33 minutes (the staircase alone about
-19 minutes a corner) and `texsar_cdac.toml` under a minute.
+OPEN with 26 of 30 items of its spec check met. The four not met are the
+device-voltage rows of the sampler and of the flash slave bootstraps at
+ff_hot and at ss_cold with 1.98 V, each in `signoff/pending` with its
+reason and its attempts. All four planted faults of the configuration were
+caught: the preamplifier pair with W and L exchanged by the noise row, the
+flash threshold array that switches 3 units by `flash_systematic_high`, the
+sampler's bootstrap capacitor drawn 16 x 1.6 um by the model's `sndr`, and
+the sequencer's code offset of 32 by `logic_bench`. The run took 38.7
+minutes on 8 cores in all: the spec check of `texsar.toml` 35.4 minutes,
+its faults 2.3 minutes, `texsar_cdac.toml` under a minute, and the project
+tests (109 passed, 0 failed) a few seconds. Within it the model bench took
+70 to 74 s a corner and the flow routed the sequencer in 4.1 minutes.
 
-The crossed corners outside CI, and what failed there, are in
-`doc/crossed_corners.rst`. `doc/` also holds the design review, the error
-budget and the design failures met so far.
+The release bars were run once, `signoff run signoff/texsar.toml --release`
+on the same clone. It ended SIGNOFF FAIL, not signed off: at a release no
+row may stand open, and the same four device-voltage rows failed with the
+same figures (26 of 30 items of the spec check met, all 4 faults caught).
+These rows stay open until the edge spikes past the rails are mended (Design
+failures, sections 1.3, 7.10 and 7.11), so no release of texsar can be cut
+yet.
+
+The preamplifier fault moves the model's SNDR only from 59.81 to 56.39 dB
+at ff_hot, so the model's planted fault is the sampler slip (Design review,
+R15). The model's comparator has no hysteresis term yet, because the trip
+bench does not fit the model bench's 2 minutes, and the flash bench's
+slow-ramp agreement run is not built. Both stand in `signoff/pending` with
+the crossed-corner cases of `doc/crossed_corners.rst`.
+
+The datasheet, `doc/datasheet.rst`, gives the pins, timing and electrical
+characteristics with the plots of the same run. `doc/` also holds the design
+review, the error budget, the design failures met so far and the crossed
+corners.
 
 ## 3 Use
 
@@ -110,20 +142,26 @@ Other targets are run by hand, and their results are recorded in `doc/`:
 | `make layout` | draws the CDAC in Magic into `build/layout/` |
 | `make plots` | writes `doc/cdac_layout.png` from the built array with KLayout's Python module (`PYTHON_EXE`) |
 | `make crossed` | runs the block benches and the staircase at eleven crossed corners of process, supply, temperature and passives, with `bench/crossed/texsar_crossed.toml`, about 75 minutes on two cores |
+| `make flow` | takes the sequencer through the stock OpenROAD flow on sky130_fd_sc_hd into `build/flow/`, about 5 minutes on two cores (the flow bench of `signoff run` does the same and times it) |
+| `make datasheet` | writes the datasheet's plots into `doc/` with gnuplot from the last `signoff run` of `texsar.toml` in `build/signoff/texsar/` |
 
 The project needs these tools on the machine: `signoff`, the project's
 sign-off command, whose last line is the verdict (only SIGNOFF PASS is signed
 off; SIGNOFF OPEN means that every failure stands in `signoff/pending`);
 ngspice 45 with d_cosim and vlnggen; Verilator; Icarus Verilog; Magic with
-the PDK's technology files; Tcl 8.6; and the sky130A PDK under `PDK_ROOT`.
-`.ci/run` installs the Debian packages and calls `make test`.
+the PDK's technology files; OpenROAD, Yosys, OpenSTA and KLayout with the
+OpenROAD flow scripts under `FLOW_HOME`; Tcl 8.6; and the sky130A PDK under
+`PDK_ROOT`. `make datasheet` alone also needs gnuplot with its pngcairo
+terminal (Debian's `gnuplot-nox`). `.ci/run` installs the Debian packages
+that CI uses, checks for the other tools and calls `make test`.
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a file, and `texsar_core.spice` |
-| `rtl/` | `texsar_sequencer.sv` and its d_cosim wrapper `texsar_cosim.v` |
+| `rtl/` | `texsar_sequencer.sv`, its d_cosim wrapper `texsar_cosim.v`, and the real-number model `texsar_analog_model.sv` |
+| `flow/` | OpenROAD flow configuration, constraints and run script of the sequencer |
 | `bench/` | ngspice decks, the Tcl command benches, and `crossed/` for the crossed corners |
-| `scripts/` | Tcl measurements, the d_cosim build, the Magic script of the array and its plot script |
+| `scripts/` | Tcl measurements (fit, spectrum, DNL, flow reports), the model's block runs, the d_cosim build, the Magic script of the array and the plot scripts |
 | `signoff/` | `texsar.toml` and `texsar_cdac.toml`, their locked limits files, and `pending` |
 | `tests/` | measurement tests, the co-simulation walk, `cases/` and `faults/` |
-| `doc/` | design review, error budget, design failures, crossed corners, the array picture |
+| `doc/` | datasheet, design review, error budget, design failures, crossed corners, and the plots |
