@@ -336,11 +336,13 @@ Row                                 State
 sampler_device_voltage              2.04 V at ff_hot after three recorded attempts (Design failures,
                                     section 1.3). The excess is edge spikes of 30 to 63 mV past the rails
                                     on logic nodes, and the boosted path stays at or below 1.99 V.
-sampler_device_voltage_cold         2.05 V at ss_cold and 1.98 V, from the same edge spikes
-flash_slave_device_voltage          2.00 V at ff_hot, from a 16 mV spike past vdda on the hold node of the
-                                    slave bootstrap (Design failures, section 7.10)
+sampler_device_voltage_cold         2.05 V at ss_cold and 1.98 V, from the ringing of the sample line,
+                                    best 2.01 V after three recorded attempts (Design failures, 1.4)
+flash_slave_device_voltage          2.00 V at ff_hot, from overshoots past vdda on the hold and slave1
+                                    nodes, best 1.99 V after three recorded attempts (Design failures, 7.10)
 flash_slave_device_voltage_cold     2.10 V at ss_cold and 1.98 V on the slave switches, between the boosted
-                                    gate and the lagging flash plate (Design failures, section 7.11)
+                                    gate and the lagging flash plate, best 2.00 V after three recorded
+                                    attempts (Design failures, 7.11)
 =================================== ==========================================================================
 
 The model's comparator has no hysteresis term, because the trip bench takes

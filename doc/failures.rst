@@ -39,6 +39,23 @@ named. CI does not repeat them.
    long-channel inverter into 133 fF (kept)                             2.038 V
    ==================================================================== ==========
 
+1.4 Device voltage at ss, -40 C and 1.98 V (open)
+   At ss_cold and 1.98 V the stress run reads 2.051 V (clean-clone CI run
+   of 4927e9e), from the sample input itself: the sky130_fd_sc_hd__buf_2
+   that drives it rings to 2.051 V and -0.053 V. Three loads on sample
+   inside the sampler were tried at that corner alone. None was kept,
+   because the largest still misses and the others change the sampling
+   edge without a run of the other rows.
+
+   ================================================== ==========
+   Change                                             vmax_v
+   ================================================== ==========
+   starting point                                     2.051 V
+   2 x 2 um nfet gate on sample                       2.035 V
+   4 x 4 um nfet gate on sample                       2.007 V
+   6 x 6 um nfet gate on sample                       2.011 V
+   ================================================== ==========
+
 2 Main comparator
 -----------------
 
@@ -295,7 +312,10 @@ end or of the ``flash_slice`` bench on the schematic.
    sampling error of the slice bench grow from -1.3 to -9.4 mV and the
    flash plate's parasitic fraction from 2.53% to 2.96%. The capacitor was left
    at 5 x 5 um. This is the first recorded attempt on the row. The second,
-   the 8 fF load on hold of 7.10, read 2.089 V.
+   the 8 fF load on hold of 7.10, read 2.089 V. The third, the 3 x 3 um
+   capacitor together with the slower slave2 pull-up of 7.10, read 2.005 V,
+   the overshoots of 7.10 being what is left. It was not kept, for the
+   sampling error of the first.
 
 8 Crossed corners
 -----------------
