@@ -188,7 +188,7 @@ for {set m 0} {$m < [llength $levels]} {incr m} {
         lappend settles [dict get $result settle_lsb]
         lappend vrefs [expr {-[dict get $result vref]}]
         set cycle_text [expr {$cycle > 1e90 ? "failed" : [format "%.3f ns" $cycle]}]
-        puts [format "conversion %d comparison %d: vref %.4f V, plates %+.3f LSB, decision %s, top-plate change %.3f LSB, cycle %s" \
+        puts [format "conversion %d comparison %d: vref %.4f V, plates %+.3f LSB, decision %s, plate error %.3f LSB, cycle %s" \
             $m $k [dict get $result vref] [dict get $result difference_lsb] [dict get $result side] \
             [dict get $result settle_lsb] $cycle_text]
     }

@@ -142,15 +142,26 @@ proc measure::worst {values} {
     return [list $largest $index]
 }
 
-# one SAR comparison
-# The comparison is timed from the clock edge that updated the DAC to the
-# first comparator output crossing half the supply after the comparator clock
-# rose and before the next registering edge. Settling is judged by how far the
-# top-plate difference moved over the 2 ns before the firing edge, because the
-# comparator kicks the plates back once it fires. For settling time constants
-# up to 2.9 ns that change bounds the error still left at the firing edge. A
-# comparison with no decision, or with a plate error over half an LSB, has an
-# infinite cycle time.
+# settling error left at the last of three equally spaced samples
+# The comparator kicks the plates back once it fires, so the settled value is
+# not seen and is extrapolated from the last two steps as a single
+# exponential (Aitken). A tail that turns within the window, as held plates
+# recovering behind a switched one do, is bounded by the whole change over
+# the window, and a tail that does not shrink has not settled. Steps below
+# the floor are solver noise on a settled plate.
+proc measure::residue {first second third {floor 20e-6}} {
+    foreach value [list $first $second $third] {
+        if {![string is double -strict $value]} { error "residue: '$value' is not a number" }
+    }
+    set early [expr {$second - $first}]
+    set late  [expr {$third - $second}]
+    if {abs($early) < $floor && abs($late) < $floor} { return [expr {abs($late)}] }
+    set ratio [expr {$early == 0 ? 1e99 : $late / $early}]
+    if {$ratio > 0 && $ratio < 1} { return [expr {abs($late) * $ratio / (1 - $ratio)}] }
+    if {$ratio >= 1 && abs($late) >= $floor} { return 1e99 }
+    return [expr {abs($early) + abs($late)}]
+}
+
 proc measure::comparison {table update period half lsb} {
     foreach name {time cmpclk cmpp cmpn topp topn vref} {
         if {![dict exists $table $name]} { error "comparison: no waveform $name" }
@@ -168,10 +179,10 @@ proc measure::comparison {table update period half lsb} {
     set side [expr {$decision eq "" ? "" : ($decision eq $up ? "p" : "n")}]
 
     set difference {}
-    foreach at [list $fire [expr {$fire - 2e-9}]] {
+    foreach at [list [expr {$fire - 2e-9}] [expr {$fire - 1e-9}] $fire] {
         lappend difference [expr {[value_at $time [dict get $table topp] $at] - [value_at $time [dict get $table topn] $at]}]
     }
-    set settle [expr {abs([lindex $difference 0] - [lindex $difference 1]) / $lsb}]
+    set settle [expr {[residue {*}$difference] / $lsb}]
 
     if {$decision eq "" || $settle > 0.5} {
         set cycle 1e99
@@ -179,7 +190,7 @@ proc measure::comparison {table update period half lsb} {
         set cycle [expr {($decision - $update) * 1e9}]
     }
     return [dict create fire $fire decision $decision side $side cycle_ns $cycle settle_lsb $settle \
-        difference_lsb [expr {[lindex $difference 0] / $lsb}] vref [value_at $time [dict get $table vref] $fire]]
+        difference_lsb [expr {[lindex $difference 2] / $lsb}] vref [value_at $time [dict get $table vref] $fire]]
 }
 
 # decision against the sign of the plate difference

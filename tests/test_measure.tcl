@@ -158,6 +158,57 @@ test comparison_unsettled_plate_fails {
     set result [measure::comparison $table 2e-9 $::period 0.9 1.8e-3]
     expr {[dict get $result settle_lsb] > 0.5 && [dict get $result cycle_ns] > 1e90}
 }
+# A plate 0.8 LSB from its settled value at the firing edge, settling with
+# a time constant of 5 ns, moves only 0.26 LSB over the last 2 ns and passed
+# the earlier check. Measured against the settled value, it fails.
+test comparison_slow_plate_fails {
+    set times [dict get [comparison_table] time]
+    set error [expr {0.8 * 1.8e-3}]
+    set fire 10.3e-9
+    set table [comparison_table topp [lmap t $times {expr {0.5 + $error * exp(-($t - $fire) / 5e-9)}}]]
+    set result [measure::comparison $table 2e-9 $::period 0.9 1.8e-3]
+    expr {[close_to [dict get $result settle_lsb] 0.8 0.02] && [dict get $result cycle_ns] > 1e90}
+}
+test comparison_slow_plate_falling_fails {
+    set times [dict get [comparison_table] time]
+    set error [expr {-0.8 * 1.8e-3}]
+    set fire 10.3e-9
+    set table [comparison_table topn [lmap t $times {expr {0.4 + $error * exp(-($t - $fire) / 5e-9)}}]]
+    set result [measure::comparison $table 2e-9 $::period 0.9 1.8e-3]
+    expr {[close_to [dict get $result settle_lsb] 0.8 0.02] && [dict get $result cycle_ns] > 1e90}
+}
+
+# settling residue
+# Samples 1 ns apart of 1 mV e^(-t/2ns): the tail beyond the last is
+# 1 mV e^-1 e^-0.5 / (1 - e^-0.5).
+test residue_known_exponential {
+    set samples [lmap t {0 1 2} {expr {1e-3 * exp(-$t / 2.0)}}]
+    set expected [expr {1e-3 * exp(-1.0)}]
+    close_to [measure::residue {*}$samples] $expected 1e-9
+}
+test residue_falling_exponential {
+    set samples [lmap t {0 1 2} {expr {0.9 - 1e-3 * exp(-$t / 2.0)}}]
+    close_to [measure::residue {*}$samples] [expr {1e-3 * exp(-1.0)}] 1e-9
+}
+test residue_growing_tail_fails {
+    expr {[measure::residue 0.0 1e-3 3e-3] > 1e90}
+}
+test residue_turning_tail_is_the_span {
+    close_to [measure::residue 0.5 0.5009 0.5006] 1.2e-3 1e-12
+}
+test residue_growing_ramp_fails {
+    expr {[measure::residue 0.5 0.5001 0.50021] > 1e90}
+}
+test residue_settled_plate {
+    close_to [measure::residue 0.5 0.5000005 0.5000008] 3e-7 1e-12
+}
+test residue_garbled_input_fails {
+    expect_error {measure::residue 0.5 nan 0.5}
+}
+test residue_missing_input_fails {
+    expect_error {measure::residue 0.5 0.5}
+}
+
 test comparison_missing_clock_fails {
     expect_error {measure::comparison [comparison_table cmpclk [lrepeat 601 0.0]] 2e-9 $::period 0.9 1.8e-3}
 }
