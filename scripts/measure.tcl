@@ -148,14 +148,15 @@ proc measure::worst {values} {
 # exponential (Aitken). A tail that turns within the window, as held plates
 # recovering behind a switched one do, is bounded by the whole change over
 # the window, and a tail that does not shrink has not settled. Steps below
-# the floor are solver noise on a settled plate.
-proc measure::residue {first second third {floor 20e-6}} {
-    foreach value [list $first $second $third] {
+# the floor are too small to extrapolate (solver noise and creep on a settled
+# plate) and are bounded by the change over the window too.
+proc measure::residue {first second third floor} {
+    foreach value [list $first $second $third $floor] {
         if {![string is double -strict $value]} { error "residue: '$value' is not a number" }
     }
     set early [expr {$second - $first}]
     set late  [expr {$third - $second}]
-    if {abs($early) < $floor && abs($late) < $floor} { return [expr {abs($late)}] }
+    if {abs($early) < $floor && abs($late) < $floor} { return [expr {abs($early) + abs($late)}] }
     set ratio [expr {$early == 0 ? 1e99 : $late / $early}]
     if {$ratio > 0 && $ratio < 1} { return [expr {abs($late) * $ratio / (1 - $ratio)}] }
     if {$ratio >= 1 && abs($late) >= $floor} { return 1e99 }
@@ -182,7 +183,7 @@ proc measure::comparison {table update period half lsb} {
     foreach at [list [expr {$fire - 2e-9}] [expr {$fire - 1e-9}] $fire] {
         lappend difference [expr {[value_at $time [dict get $table topp] $at] - [value_at $time [dict get $table topn] $at]}]
     }
-    set settle [expr {[residue {*}$difference] / $lsb}]
+    set settle [expr {[residue {*}$difference [expr {0.05 * $lsb}]] / $lsb}]
 
     if {$decision eq "" || $settle > 0.5} {
         set cycle 1e99

@@ -184,29 +184,29 @@ test comparison_slow_plate_falling_fails {
 test residue_known_exponential {
     set samples [lmap t {0 1 2} {expr {1e-3 * exp(-$t / 2.0)}}]
     set expected [expr {1e-3 * exp(-1.0)}]
-    close_to [measure::residue {*}$samples] $expected 1e-9
+    close_to [measure::residue {*}$samples 1e-5] $expected 1e-9
 }
 test residue_falling_exponential {
     set samples [lmap t {0 1 2} {expr {0.9 - 1e-3 * exp(-$t / 2.0)}}]
-    close_to [measure::residue {*}$samples] [expr {1e-3 * exp(-1.0)}] 1e-9
+    close_to [measure::residue {*}$samples 1e-5] [expr {1e-3 * exp(-1.0)}] 1e-9
 }
 test residue_growing_tail_fails {
-    expr {[measure::residue 0.0 1e-3 3e-3] > 1e90}
+    expr {[measure::residue 0.0 1e-3 3e-3 1e-5] > 1e90}
 }
 test residue_turning_tail_is_the_span {
-    close_to [measure::residue 0.5 0.5009 0.5006] 1.2e-3 1e-12
+    close_to [measure::residue 0.5 0.5009 0.5006 1e-5] 1.2e-3 1e-12
 }
 test residue_growing_ramp_fails {
-    expr {[measure::residue 0.5 0.5001 0.50021] > 1e90}
+    expr {[measure::residue 0.5 0.5001 0.50021 1e-5] > 1e90}
 }
 test residue_settled_plate {
-    close_to [measure::residue 0.5 0.5000005 0.5000008] 3e-7 1e-12
+    close_to [measure::residue 0.5 0.5000005 0.5000008 1e-5] 8e-7 1e-12
 }
 test residue_garbled_input_fails {
-    expect_error {measure::residue 0.5 nan 0.5}
+    expect_error {measure::residue 0.5 nan 0.5 1e-5}
 }
 test residue_missing_input_fails {
-    expect_error {measure::residue 0.5 0.5}
+    expect_error {measure::residue 0.5 0.5 1e-5}
 }
 
 test comparison_missing_clock_fails {
