@@ -3,14 +3,27 @@
 * supplies
 vdda_src  vdda     0 {vdd}
 vron_src  vdda_ron 0 {vdd}
+vfl_src   vdda_fl  0 {vdd}
 vddd_src  vddd     0 {vdd}
+vref_src  vref_pin 0 {vref}
+rref      vref_pin vref 1
 
 * sample drivers
+* The sampler under test is driven and loaded as in the core: a buf_4 on
+* vddd into the sampler, the three slave chains and 20 fF. The slices have a
+* supply of their own, so vdda carries the sampler's power alone.
 vclk_src  clk_src  0 pulse(0 {vdd} 10n 0.2n 0.2n 24.8n 200n)
 rclk      clk_src  clk_in 50
-xbuf      clk_in   0 0 vddd vddd sample sky130_fd_sc_hd__buf_2
-rclk_ron  clk_src  clk_ron 50
-xbuf_ron  clk_ron  0 0 vddd vddd sample_ron sky130_fd_sc_hd__buf_2
+xbclk     clk_in   0 0 vddd vddd s_sample sky130_fd_sc_hd__buf_2
+xbuf      s_sample 0 0 vddd vddd sample sky130_fd_sc_hd__buf_4
+cwsample  sample   0 20f
+xbuf_ron  s_sample 0 0 vddd vddd sample_ron sky130_fd_sc_hd__buf_4
+
+* flash thresholds
+vthr_src  thr_src  0 pulse(0 {vdd} 43.3n 0.2n 0.2n 149.8n 200n)
+rthr      thr_src  thr_in 50
+xbthr     thr_in   0 0 vddd vddd thr  sky130_fd_sc_hd__buf_2
+xithr     thr      0 0 vddd vddd thrb sky130_fd_sc_hd__inv_2
 
 * full-scale steps
 * Each side steps across the whole input range as tracking starts, up on one
@@ -26,6 +39,17 @@ cinn      vinn     0 2p
 xdut      vinp vinn topp topn sample vdda 0 texsar_sampler
 ctopp     topp 0 7.3p                                         $ array stand-in
 ctopn     topn 0 7.3p                                         $ array stand-in
+
+xflashh   topp topn sample thr  thrb fire hp hn vref vdda_fl 0 texsar_flash_comparator
+xflashz   topp topn sample 0    0    fire zp zn vref vdda_fl 0 texsar_flash_comparator
+xflashl   topp topn sample thrb thr  fire lp ln vref vdda_fl 0 texsar_flash_comparator
+rfire     fire 0 1k
+chp       hp   0 2f
+chn       hn   0 2f
+czp       zp   0 2f
+czn       zn   0 2f
+clp       lp   0 2f
+cln       ln   0 2f
 
 * on-resistance copies
 * A 2 kohm load to 0.5 V below the input draws about 250 uA through each
