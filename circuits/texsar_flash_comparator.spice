@@ -5,46 +5,45 @@
 .subckt texsar_flash_comparator topp topn sample platep platen fire outp outn vref vdda vssa
 
 * slave timing
-* The two loaded stages put the slave opening 0.25 to 0.73 ns behind the
-* master over the corners. hold discharges the boosted gates, turns the pass
-* devices off and pulls the boost capacitors' bottom plates down in one edge.
-xd1n slave1 sample vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ L of 0.3 and the gate load below set the delay
-xd1p slave1 sample vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd1c vssa   slave1 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0  l=1.35 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ gate load
-xd2n slave2 slave1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2p slave2 slave1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xd2c vssa   slave2 vssa vssa sky130_fd_pr__nfet_01v8 w=1.0  l=1.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xd3n hold   slave2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xd3p hold   slave2 vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94  $ drives both discharges, the gate falls within 0.1 ns of hold
+* Every gate on sample and on the delay chain is thick oxide, so the edge
+* overshoot of the driving cell and of the chain stresses no 1.8 V device.
+* hold turns the pass devices off and discharges the boosted gates. late
+* follows two stages on, so the bottom plates are pulled down only once the
+* gates are low, and are released only once the gates carry the first boost.
+xd1n  slave1 sample vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ three stages open the slave 0.25 to 0.76 ns after the master
+xd1p  slave1 sample vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1.0  l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xd2n  slave2 slave1 vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd2p  slave2 slave1 vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1.0  l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xd3n  hold   slave2 vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1.0  l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xd3p  hold   slave2 vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=3.0  l=0.5 ad=0.87   as=0.87   pd=6.58 ps=6.58  $ thick pfets are about five times weaker at ss_cold
+xd4n  slave4 hold   vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd4p  slave4 hold   vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1.0  l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58
+xd5n  late   slave4 vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xd5p  late   slave4 vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1.0  l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58
 
 * positive slave
-xsp  topp gatep fp vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same device as the master, 1.2 kohm at 1.5 V of boosted Vgs
+xsp   topp   gatep  fp     vssa   sky130_fd_pr__nfet_01v8      w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * positive bootstrap
-* The bottom plate follows topp through its own gate, which opens on sample
-* and slave1, before hold pulls the plate down. No charge then leaves the held
-* top plate while the boosted gate is discharged.
-xbnp topp sample bootbp vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ low threshold, passes topp at 1.62 V and -40 C
-xbpp topp slave1 bootbp vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcbp boottp bootbp sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1                                              $ boosts the gate 1.39 to 1.69 V above topp
-xctp boottp gatep vdda boottp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ thick oxide, sees the boosted plate
-xpsp gatep hold boottp boottp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ thick oxide; a longer pass lets xctp drain the capacitor
-xdcp gatep vdda midp vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26        $ thick oxide, takes the boosted gate off midp
-xdmp midp hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlbp bootbp hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* The capacitor's bottom plate is charged from topp through a follower on the
+* boosted gate, so no charge leaves the flash plate.
+xfop  topp   gatep  bootbp vssa   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbp  boottp bootbp sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1                                                  $ 0.74 to 0.81 vdda of boost, room for the flash plate's lag
+xctp  boottp gatep  vdda   boottp sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsp  gatep  hold   boottp boottp sky130_fd_pr__pfet_g5v0d10v5 w=1.0  l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xdcp  gatep  hold   vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1.0  l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlbp  bootbp late   vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * negative slave
-xsn  topn gaten fn vssa sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn   topn   gaten  fn     vssa   sky130_fd_pr__nfet_01v8      w=1.0  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * negative bootstrap
-xbnn topn sample bootbn vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbpn topn slave1 bootbn vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcbn boottn bootbn sky130_fd_pr__cap_mim_m3_1 w=5 l=5 m=1 mult=1
-xctn boottn gaten vdda boottn sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xpsn gaten hold boottn boottn sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdcn gaten vdda midn vssa sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xdmn midn hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xlbn bootbn hold vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfon  topn   gaten  bootbn vssa   sky130_fd_pr__nfet_01v8      w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcbn  boottn bootbn sky130_fd_pr__cap_mim_m3_1 w=3 l=3 m=1 mult=1
+xctn  boottn gaten  vdda   boottn sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpsn  gaten  hold   boottn boottn sky130_fd_pr__pfet_g5v0d10v5 w=1.0  l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xdcn  gaten  hold   vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=1.0  l=0.5  ad=0.29   as=0.29   pd=2.58 ps=2.58
+xlbn  bootbn late   vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5  ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * threshold drivers
 xtnp shiftp platep vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 4 Cu settle in well under 1 ns
