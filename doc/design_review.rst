@@ -101,6 +101,57 @@ R15  The planned model fault does not pull   moderate   The preamplifier fault k
      quantisation noise.
 ==== ======================================= ========== =============================================== =================================================
 
+The landed converter was read once more against its benches and with decks
+of the reviewer's own, and the next step of the plan (sound bootstraps and
+main comparator, every block and the core drawn) was read against the kit.
+R16 to R27 below are the faults that held. Those whose part comes with the
+drawing of the blocks and of the core stand in ``signoff/pending``.
+
+==== ======================================= ========== =============================================== =================================================
+ID   Failing case                            Severity   Fix                                             Covered by
+==== ======================================= ========== =============================================== =================================================
+R16  With the input stepping between         serious    The top plate pre-tracks with the gate near     project rows ``sampler_device_voltage`` and
+     samples, the main switch's gate is                 vdda for 1.7 to 5.8 ns before the boost, and    ``_cold``: ``sampler_stress`` steps each input
+     boosted onto a plate that still                    the boost is 0.74 to 0.84 vdda from a smaller   between 0.3 and 1.6 V between samples
+     holds the old sample (2.236 V at                   capacitor through a weak follower.
+     ff_hot).
+R17  The open device-voltage rows were       serious    Every device that joins a full-swing control    the four device-voltage rows, with the stepping
+     edge overshoot on logic nodes.                     node to a boosted node, and every gate on       input; ``sampler_settle``, ``sampling_thd``,
+                                                        ``sample``, is thick-oxide. Only the switches   the slave-delay row and the flash rows
+                                                        and their followers stay 1.8 V devices.
+R18  Preamplifier gain of 2.8 to 3.5 at      serious    Fixed, self-biased tail with an output-gated    project row ``comparator_offset_drift`` (0.25
+     ff_hot, and an offset that drifts by               stop, 2 x 20/0.6 low-threshold pair, low-       LSB at 3 sigma, 30 samples, every corner);
+     up to 0.54 LSB from comparison 2 to                threshold latch pair. Gain 4.5 to 7.6.          stretch row ``comparator_gain`` (6, met at
+     comparison 9.                                                                                      ss_cold only)
+R19  The noise estimate left out the reset   moderate   The noise bench adds the reset kT/C and the     row ``comparator_noise`` with the complete
+     kT/C and the latch.                                latch's own noise, each divided by the gain,     figure
+                                                        in power to the preamplifier's.
+R20  The stress bench drove ``sample``       moderate   Both stress benches drive ``sample`` from a     the four device-voltage rows; the split of the
+     from a buf_2 into the sampler alone.               buf_2 and a buf_4 loaded with the sampler,      analog and digital grounds is not exercised
+                                                        the three slices and 20 fF.                     (pending until the core is drawn)
+R21  Settling judged by the last 2 ns of     minor      The plate error at each firing edge is taken    ``tests/test_measure.tcl`` (a 5 ns exponential
+     plate motion under-reads slow plates,              against the settled value, extrapolated from    that the 2 ns change under-reads);
+     and sf_cold and ss_hot settled by                  the last 2 ns. The flash-step pull-downs and    ``driver_settling`` in ``texsar_drivers.toml``;
+     luck.                                              the C64a to C16 pull-ups are wider.             the crossed staircase at sf_cold and ss_hot
+R22  A thick-oxide follower leaves the       serious    The slave's followers stay thin with the        the flash slice's device-voltage rows and the
+     flash slave unboosted at ss_cold.                  boosted gate as their gate, and the slave's     flash systematic rows at ss_cold
+                                                        bootstrap capacitor is charged from its input
+                                                        side and pulled down by a thick nfet on hold.
+R23  No device downstream can hide a kit     serious    The rows cover the block's own devices, and     ``sampler_stress.sample_overshoot_mv`` and
+     cell's own overshoot (2.036 V).                    the driving cell's overshoot is printed as a    ``flash_slice.sample_overshoot_mv``
+                                                        figure of its own.
+R24  CI within 60 minutes is not credible    serious    Only the staircase will list the drawn core;    pending until the core is drawn
+     if every bench simulates the whole                 the staircase at ss_cold on it is timed first.
+     core.
+R25  A gain of 6 has costs.                  moderate   The drift is the row and the gain of 6 the      ``comparator_offset_drift``; ``comparator_gain``
+                                                        target; the bias branch counts in the power     (stretch); ``comparator_startup`` and
+                                                        row and shows its start-up.                     ``comparator_startup_time``; ``power``
+R26  Three slices on two top-plate nets      moderate   Zero slice on the axis, the other two           ``c256_halves`` in ``texsar_core.toml``, held on
+     break the symmetry.                                mirrored, a vssa shield between topp and topn.  the schematic until the core is drawn (pending)
+R27  +-3% of flash tracking is too loose     moderate   +-2%, half units where the count needs one,     pending until the slices and the core are drawn
+     for the +-15 mV systematic rows.                   the count from the core's extraction.
+==== ======================================= ========== =============================================== =================================================
+
 2 Departures from the plan
 --------------------------
 

@@ -23,7 +23,7 @@ named. CI does not repeat them.
    released in one step. The benches now ramp the supplies from 0 V, so the
    capacitors start empty and charge during the hold.
 
-1.3 Device voltage at ff_hot (open)
+1.3 Device voltage at ff_hot (mended in 1.5)
    At ff_hot the largest terminal voltage stays above 1.98 V. Three attempts
    are recorded below. What remains are edge spikes of 30 to 63 mV past the
    rails on logic nodes (the control node dips to -0.063 V as tracking
@@ -39,7 +39,7 @@ named. CI does not repeat them.
    long-channel inverter into 133 fF (kept)                             2.038 V
    ==================================================================== ==========
 
-1.4 Device voltage at ss, -40 C and 1.98 V (open)
+1.4 Device voltage at ss, -40 C and 1.98 V (mended in 1.5)
    At ss_cold and 1.98 V the stress run reads 2.051 V (clean-clone CI run
    of 4927e9e), from the sample input itself: the sky130_fd_sc_hd__buf_2
    that drives it rings to 2.051 V and -0.053 V. Three loads on sample
@@ -55,6 +55,35 @@ named. CI does not repeat them.
    4 x 4 um nfet gate on sample                       2.007 V
    6 x 6 um nfet gate on sample                       2.011 V
    ================================================== ==========
+
+1.5 Boost on a plate that still holds the previous sample
+   With each input stepping between 0.3 V and 1.6 V between samples and
+   ``sample`` driven by a sky130_fd_sc_hd__buf_4 with the core's load, the
+   gate was boosted to the new input while the top plate still held the old
+   one. Every device on a full-swing control node is now thick-oxide, and
+   only the switches and their bottom-plate followers stay 1.8 V devices. The
+   bottom plates are released 1.7 ns (ff_hot) to 5.8 ns (ss_cold) after
+   ``sample`` rises, so the gate first sits near vdda and the top plate
+   pre-tracks. The attempts below are ``sampler_stress`` (vmax_v) and
+   ``sampling_error`` (thd_db) design runs. The kept design reads 1.809 V at
+   ss_cold and 1.98 V, 1.766 V at ff_hot and -75.0 dB at ss_cold.
+
+   ================================================================ ================================
+   Change                                                           Result
+   ================================================================ ================================
+   thick inverter of L 1 into 200 fF, 16 x 16 um boost capacitor    pre-track 22.4 ns at ss_cold,
+                                                                    1.854 V at ss_cold and 1.98 V
+   10 x 10 um delay capacitor                                       1.82 V, but -70.8 dB at ss_cold
+   the same with a wider xoff, a faster hold inverter or a          -71.3, -71.4 and -68.5 dB
+   16 x 16 um boost capacitor
+   5 x 5 um delay capacitor                                         2.096 V at ff_hot (1.2 ns of
+                                                                    pre-track)
+   7 x 7 um delay, 0.42/0.5 follower for a slower boost edge        1.77 V at ff_hot, 1.84 V at
+                                                                    ss_cold and 1.98 V, -76 dB
+   12 um discharge devices for an earlier sampling instant          144.6 ohm and -72.3 dB at
+                                                                    ss_cold (the drain capacitance
+                                                                    lowers the boost), back to 8 um
+   ================================================================ ================================
 
 2 Main comparator
 -----------------
@@ -197,6 +226,55 @@ named. CI does not repeat them.
    the solver's. The bench now runs at 1e-5, about 40% longer. The
    staircase stays at 1e-4 because it sets the length of CI.
 
+2.8 Preamplifier gain at the onset of regeneration
+   The landed comparator handed the latch a gain of 3.40, 3.13 and 2.80 at
+   comparisons 1, 2 and 9 at ff_hot (bench ``comparator``), and its complete
+   noise estimate, with the reset kT/C and the latch divided by that gain,
+   read 574 uV rms at ff_hot against the 500 uV row. The kept design has a
+   fixed tail from a threshold-referenced bias, 2 x 20/0.6 low-threshold pair
+   fingers, a low-threshold 4/0.5 latch pair and a tail that stops once an
+   output rises. It gives 4.54 to 7.57 over the corners and 270 uV at
+   ff_hot. The gain of 6 is met at ss_cold only (4.54 to 4.62 at ff_hot, 5.80
+   to 5.82 at tt) and is printed as a stretch row. Reaching 6 at ff_hot asks
+   for about a quarter of the current a unit of width, which costs about four
+   times the input capacitance or the ss_cold decision time, because the tail
+   current still spreads 1.7 to 1 between ss_cold and ff_hot. The attempts
+   are comparator (gain, decision, energy), noise and comparator_offset
+   (30 or fewer samples) design runs.
+
+   ================================================================ =====================================
+   Change                                                           Result
+   ================================================================ =====================================
+   24 or 48 um pair at L 0.42, switched triode tail                 4.20/3.77/3.16 and 4.98/4.33/3.37 at
+                                                                    ff_hot, 1.17 and 1.67 pJ; the nodes
+                                                                    reach the tail at comparison 9
+   standard-threshold 24/0.42 pair                                  6.93/6.77/6.65 at ff_hot, no decision
+                                                                    at ss_cold at 0.45 and 0.60 V, also
+                                                                    with the bulk on the tail
+   latch sizing alone (four sizings)                                2.6 to 3.9 at ff_hot
+   current-source tail from a diode and resistor, 1:8 to 1:48       1.5 ns of dead time and 5.4 to 6.6 ns
+                                                                    decisions with the switch on the
+                                                                    supply side; the current then spread
+                                                                    3 to 1 over the corners (3.5 to 3.9
+                                                                    at ff_hot)
+   24/0.35 pair on that tail                                        drift sigma 0.29 mV at ff_hot (10
+                                                                    samples); L 0.6 and the 4/0.5 latch
+                                                                    gave 0.072 mV
+   wide pair without a tail stop                                    1.35 to 1.57 pJ at ff_hot
+   stop switches next to the current source                         gain 4.08 to 3.75, charge on the
+                                                                    switch nodes dumped into the tail
+   2/0.5 latch pair with the complete noise figure                  488 uV at ff_hot (latch term 373 uV)
+   threshold-referenced bias with a 1/4 reference device            reference at 0.98 V at ff_hot and a
+                                                                    125 to 53 uA spread; 8/1 kept
+   standard-threshold latch on that bias                            5.39/5.28/5.07 at ff_hot, 4.5 ns at
+                                                                    ss_cold
+   ================================================================ =====================================
+
+2.9 Planted pair fault out of the model's bins
+   A single 40/0.6 pair swapped to 0.6/40 lies outside the low-threshold
+   pfet's length bins, so ngspice stopped instead of reading a high noise.
+   Each side is two fingers of 20/0.6, and the fault swaps each finger.
+
 6 Drawn CDAC
 ------------
 
@@ -274,7 +352,7 @@ end or of the ``flash_slice`` bench on the schematic.
    around the sampling instant. Keeping the grid in every run moved no
    threshold by more than 1.1 mV.
 
-7.10 Device voltage of the slave bootstrap at ff_hot (open)
+7.10 Device voltage of the slave bootstrap at ff_hot (mended in 7.12)
    The ``flash_slice`` stress run reads 1.996 V at ff_hot against 1.98 V, a
    16 mV edge spike past the rail of the kind that keeps the sampler's row
    open (1.3). The slave switches on the boosted gates stay at or below
@@ -300,7 +378,7 @@ end or of the ``flash_slice`` bench on the schematic.
 
    Each left the slave1 overshoot, which follows the edge of sample itself.
 
-7.11 Boosted slave gate at ss, -40 C and 1.98 V (open)
+7.11 Boosted slave gate at ss, -40 C and 1.98 V (mended in 7.12)
    The stress run of ``flash_slice`` at ss_cold and 1.98 V read 2.098 V on
    the slave switches, between the boosted gate and the flash plate, as
    tracking starts after a 1.4 V input step. The gate rides 1.86 V above the
@@ -316,6 +394,28 @@ end or of the ``flash_slice`` bench on the schematic.
    capacitor together with the slower slave2 pull-up of 7.10, read 2.005 V,
    the overshoots of 7.10 being what is left. It was not kept, for the
    sampling error of the first.
+
+7.12 Slave bootstrap by the rules of thick control
+   The slave's delay chain, every gate on ``sample`` and every device
+   between a control node and the boosted gate are now thick-oxide, and only
+   the slave switch (1/0.15) and its bottom-plate follower (0.42/0.5, gated
+   by the boosted gate) stay 1.8 V devices. The follower charges the
+   capacitor's bottom plate from the top plate, so no charge leaves the flash
+   plate. A first cut pulled the bottom plate down through two thick nfets in
+   series on hold and on a delayed hold. It let the bottom plate float as
+   tracking started, and the first boost pulled it to -0.40 V. With a 4 x 4 um
+   capacitor the hold edge also kicked the gate 0.16 V above its boost, and
+   ``flash_slice`` read 1.930 V at ss_cold and 1.98 V and 1.893 V at ff_hot.
+   The pull-down is now one thick nfet on the delayed hold, which is delayed
+   on both edges, and the capacitor is 3 x 3 um (a boost of 0.74 to 0.81
+   vdda). The design run then read 1.837 V at ss_cold and 1.98 V and 1.833 V
+   at ff_hot.
+
+7.13 Power figure lost in the slice bench
+   The first run of the rewritten ``flash_slice`` dropped the power run's
+   plot before printing its figures, so ``power_uw`` was missing and the run
+   at ss_cold and 1.98 V was void. The figures are printed before the plot is
+   dropped.
 
 8 Crossed corners
 -----------------
@@ -347,7 +447,7 @@ on the schematic with the CDAC as its extraction.
    was dropped. A deck that never uses ``{vdd}`` runs only under a row whose
    reason says that the block has no supply, as ``cdac_weights`` has.
 
-8.4 Device voltages at the high supply (open)
+8.4 Device voltages at the high supply (mended in 1.5 and 7.12)
    The sampler reaches 2.032 to 2.052 V at every crossing at 1.98 V, from
    the edge spikes of 1.3, and the flash slave's boosted path reaches
    2.098 V at ss, -40 C and 1.98 V with high capacitance. Both are project
