@@ -142,27 +142,47 @@ proc measure::worst {values} {
     return [list $largest $index]
 }
 
-# settling error left at the last of three equally spaced samples
+# settling error left at the last of equally spaced samples
 # The comparator kicks the plates back once it fires, so the settled value is
-# not seen and is extrapolated from the last two steps as a single
-# exponential (Aitken). A tail that turns within the window, as held plates
-# recovering behind a switched one do, is bounded by the whole change over
-# the window, and a tail that does not shrink has not settled. Steps below
-# the floor are too small to extrapolate (solver noise and creep on a settled
-# plate) and are bounded by the change over the window too.
-proc measure::residue {first second third floor} {
-    foreach value [list $first $second $third $floor] {
+# not seen. A plate that moves monotonically over the last three samples is
+# extrapolated as a single exponential (Aitken), and one that keeps its speed
+# or speeds up without a turn has not settled. A plate that turns within the
+# samples rings about its settled value, which then lies within the range it
+# swept, so the error is bounded by the farthest sample. Steps below the floor
+# are solver noise or creep on a settled plate, and a last step below it
+# leaves no more than the last two steps.
+proc measure::residue {samples floor} {
+    if {[llength $samples] < 3} { error "residue: [llength $samples] samples, at least 3 needed" }
+    foreach value [concat $samples [list $floor]] {
         if {![string is double -strict $value]} { error "residue: '$value' is not a number" }
     }
+    lassign [lrange $samples end-2 end] first second third
     set early [expr {$second - $first}]
     set late  [expr {$third - $second}]
-    if {abs($early) < $floor && abs($late) < $floor} { return [expr {abs($early) + abs($late)}] }
+    set turns 0
+    set previous 0
+    foreach a [lrange $samples 0 end-1] b [lrange $samples 1 end] {
+        set step [expr {$b - $a}]
+        if {abs($step) < $floor} continue
+        set sign [expr {$step > 0 ? 1 : -1}]
+        if {$previous != 0 && $sign != $previous} { set turns 1 }
+        set previous $sign
+    }
+    set reach 0.0
+    foreach value $samples { set reach [expr {max($reach, abs($value - $third))}] }
+
+    if {$turns} { return $reach }
+    if {abs($late) < $floor} { return [expr {abs($early) + abs($late)}] }
     set ratio [expr {$early == 0 ? 1e99 : $late / $early}]
     if {$ratio > 0 && $ratio < 1} { return [expr {abs($late) * $ratio / (1 - $ratio)}] }
-    if {$ratio >= 1 && abs($late) >= $floor} { return 1e99 }
-    return [expr {abs($early) + abs($late)}]
+    return 1e99
 }
 
+# one SAR comparison
+# The comparison is timed from the clock edge that updated the DAC to the
+# first comparator output crossing half the supply after the comparator clock
+# rose and before the next registering edge. A comparison with no decision, or
+# with a plate error over half an LSB, has an infinite cycle time.
 proc measure::comparison {table update period half lsb} {
     foreach name {time cmpclk cmpp cmpn topp topn vref} {
         if {![dict exists $table $name]} { error "comparison: no waveform $name" }
@@ -180,10 +200,11 @@ proc measure::comparison {table update period half lsb} {
     set side [expr {$decision eq "" ? "" : ($decision eq $up ? "p" : "n")}]
 
     set difference {}
-    foreach at [list [expr {$fire - 2e-9}] [expr {$fire - 1e-9}] $fire] {
+    foreach before {4 3 2 1 0} {
+        set at [expr {$fire - $before * 1e-9}]
         lappend difference [expr {[value_at $time [dict get $table topp] $at] - [value_at $time [dict get $table topn] $at]}]
     }
-    set settle [expr {[residue {*}$difference [expr {0.05 * $lsb}]] / $lsb}]
+    set settle [expr {[residue $difference [expr {0.05 * $lsb}]] / $lsb}]
 
     if {$decision eq "" || $settle > 0.5} {
         set cycle 1e99
@@ -191,7 +212,7 @@ proc measure::comparison {table update period half lsb} {
         set cycle [expr {($decision - $update) * 1e9}]
     }
     return [dict create fire $fire decision $decision side $side cycle_ns $cycle settle_lsb $settle \
-        difference_lsb [expr {[lindex $difference 2] / $lsb}] vref [value_at $time [dict get $table vref] $fire]]
+        difference_lsb [expr {[lindex $difference end] / $lsb}] vref [value_at $time [dict get $table vref] $fire]]
 }
 
 # decision against the sign of the plate difference

@@ -180,33 +180,42 @@ test comparison_slow_plate_falling_fails {
 
 # settling residue
 # Samples 1 ns apart of 1 mV e^(-t/2ns): the tail beyond the last is
-# 1 mV e^-1 e^-0.5 / (1 - e^-0.5).
+# 1 mV e^-2 e^-0.5 / (1 - e^-0.5).
 test residue_known_exponential {
-    set samples [lmap t {0 1 2} {expr {1e-3 * exp(-$t / 2.0)}}]
-    set expected [expr {1e-3 * exp(-1.0)}]
-    close_to [measure::residue {*}$samples 1e-5] $expected 1e-9
+    set samples [lmap t {0 1 2 3 4} {expr {1e-3 * exp(-$t / 2.0)}}]
+    set expected [expr {1e-3 * exp(-2.0)}]
+    close_to [measure::residue $samples 1e-5] $expected 1e-9
 }
 test residue_falling_exponential {
-    set samples [lmap t {0 1 2} {expr {0.9 - 1e-3 * exp(-$t / 2.0)}}]
-    close_to [measure::residue {*}$samples 1e-5] [expr {1e-3 * exp(-1.0)}] 1e-9
+    set samples [lmap t {0 1 2 3 4} {expr {0.9 - 1e-3 * exp(-$t / 2.0)}}]
+    close_to [measure::residue $samples 1e-5] [expr {1e-3 * exp(-2.0)}] 1e-9
 }
 test residue_growing_tail_fails {
-    expr {[measure::residue 0.0 1e-3 3e-3 1e-5] > 1e90}
-}
-test residue_turning_tail_is_the_span {
-    close_to [measure::residue 0.5 0.5009 0.5006 1e-5] 1.2e-3 1e-12
+    expr {[measure::residue {0.0 0.0 1e-3 3e-3} 1e-5] > 1e90}
 }
 test residue_growing_ramp_fails {
-    expr {[measure::residue 0.5 0.5001 0.50021 1e-5] > 1e90}
+    expr {[measure::residue {0.5 0.5001 0.50021} 1e-5] > 1e90}
+}
+
+# A plate ringing about 0.5 V with 0.4 mV swings: the error is bounded by
+# the farthest sample from the last, the trough or the crest that came first.
+test residue_ringing_is_bounded_by_its_swing {
+    set one [measure::residue {0.4996 0.5004 0.4998 0.5001 0.5} 1e-5]
+    set two [measure::residue {0.5004 0.4996 0.5002 0.4999 0.5} 1e-5]
+    expr {[close_to $one 4e-4 1e-12] && [close_to $two 4e-4 1e-12]}
+}
+# A last step under the floor ends the tail: the error is the last two steps.
+test residue_last_step_under_the_floor {
+    close_to [measure::residue {0.5010 0.5002 0.50009 0.5 0.500005} 2e-5] 9.5e-5 1e-12
 }
 test residue_settled_plate {
-    close_to [measure::residue 0.5 0.5000005 0.5000008 1e-5] 8e-7 1e-12
+    close_to [measure::residue {0.5 0.5 0.5000005 0.5000008} 1e-5] 8e-7 1e-12
 }
 test residue_garbled_input_fails {
-    expect_error {measure::residue 0.5 nan 0.5 1e-5}
+    expect_error {measure::residue {0.5 nan 0.5} 1e-5}
 }
 test residue_missing_input_fails {
-    expect_error {measure::residue 0.5 0.5 1e-5}
+    expect_error {measure::residue {0.5 0.5} 1e-5}
 }
 
 test comparison_missing_clock_fails {

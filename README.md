@@ -33,12 +33,12 @@ runs at each corner.
 
 | Cell | Function |
 |---|---|
-| texsar_sampler | bootstrapped NMOS switch pair with a thick-oxide discharge path |
+| texsar_sampler | bootstrapped NMOS switch pair, thick-oxide control, top plates pre-tracking before the boost |
 | texsar_cdac | 2 x 576 units of cap_mim_m3_1, 2 x 2 um, in binary groups with a redundant C64, drawn in Magic as a common-centroid array |
 | texsar_drivers | 2 x 10 bottom-plate inverters supplied from vref |
 | texsar_vref_decap | 210 pF of MOS decoupling on vref |
-| texsar_flash_comparator | bootstrapped slave switches, 2 x 18-unit threshold array, threshold drivers, StrongARM |
-| texsar_comparator | dynamic integrating preamplifier (PMOS input) and StrongARM latch |
+| texsar_flash_comparator | bootstrapped slave switches with thick-oxide control, 2 x 18-unit threshold array, threshold drivers, StrongARM |
+| texsar_comparator | dynamic integrating preamplifier (PMOS input) on a self-biased, output-gated tail, and StrongARM latch |
 
 The CDAC is drawn by `scripts/cdac_layout.tcl`, which calls the PDK's
 cap_mim_m3_1 generator and places the units of each half in a ring of dummies,
@@ -133,7 +133,7 @@ Two commands do all the set-up and the work on a fresh machine:
 | Command | What it does |
 |---|---|
 | `make` | builds the sequencer library for d_cosim and the drawn array, and runs the whole-converter staircase at the typical corner |
-| `make test` | builds everything, runs `signoff run` on every configuration in `signoff/`, then the project tests, whose last line is the count of passed and failed cases |
+| `make test` | builds everything, runs `signoff run` on every configuration in `signoff/` (the converter, the drawn array and one for each block still to be drawn), then the project tests, whose last line is the count of passed and failed cases |
 
 Other targets are run by hand, and their results are recorded in `doc/`:
 
@@ -162,6 +162,6 @@ that CI uses, checks for the other tools and calls `make test`.
 | `flow/` | OpenROAD flow configuration, constraints and run script of the sequencer |
 | `bench/` | ngspice decks, the Tcl command benches, and `crossed/` for the crossed corners |
 | `scripts/` | Tcl measurements (fit, spectrum, DNL, flow reports), the model's block runs, the d_cosim build, the Magic script of the array and the plot scripts |
-| `signoff/` | `texsar.toml` and `texsar_cdac.toml`, their locked limits files, and `pending` |
+| `signoff/` | `texsar.toml`, `texsar_cdac.toml` and one configuration for each block and for the core, their locked limits files, and `pending` |
 | `tests/` | measurement tests, the co-simulation walk, `cases/` and `faults/` |
 | `doc/` | datasheet, design review, error budget, design failures, crossed corners, and the plots |
