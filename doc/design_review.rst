@@ -164,6 +164,23 @@ The bottom-plate pull-ups are sized with their groups (48 um for C256). The
 plan sized them only to restore a plate in the track phase, but in monotonic
 switching every held plate carries the charge of each step.
 
+The main comparator's tail is a fixed current from a threshold-referenced
+bias, which is a self-biased loop. The plan had no self-biased circuit, so
+the converter configuration now holds its start-up with the rows
+``comparator_startup`` and ``comparator_startup_time``, and its 7 to 10 uA
+of static current counts in the power row. The tail stops once either output
+rises, which roughly halves the energy of a comparison.
+
+The sampler's gate first rises to about vdda and the bottom plate is
+released 1.7 to 5.8 ns later, so the top plate pre-tracks before the boost.
+The plan named this as one of three ways of limiting the boost. The
+bootstrap capacitor is 11 x 11 um instead of 16 x 16 um, and the planted
+sampler fault drops a digit of the new size (11 x 1.1 um).
+
+The C64a to C16 pull-ups are twice their groups' share and the C256 and C128
+pull-downs 1.5 times the earlier width, from the driver bench at the
+crossings sf_cold and ss_hot (Design failures, section 3.3).
+
 The threshold arrays have 14 fixed units a side, not 13. The bootstrapped
 slave puts about 5 fF less parasitic on the flash top plate than the
 transmission gate that the plan assumed. The count follows

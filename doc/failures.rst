@@ -423,7 +423,7 @@ end or of the ``flash_slice`` bench on the schematic.
 The runs behind these entries are listed in Crossed corners, section 2, all
 on the schematic with the CDAC as its extraction.
 
-8.1 Held plates too slow on the drawn array (open)
+8.1 Held plates too slow on the drawn array (mended in 3.3)
    At sf_cold and at ss_hot the staircase's plates still moved by 2.04 and
    1.02 LSB before the firing edges of comparisons 1 and 2, so those
    crossings fail the cycle-time rule. The extracted array loads each bottom
@@ -452,6 +452,38 @@ on the schematic with the CDAC as its extraction.
    the edge spikes of 1.3, and the flash slave's boosted path reaches
    2.098 V at ss, -40 C and 1.98 V with high capacitance. Both are project
    rows at ss_cold and 1.98 V, open in ``signoff/pending``.
+
+3.3 Flash step at sf, -40 C and ss, 105 C
+   The new driver bench (``driver_settle``: the drivers with each group's
+   units and as much again of lane load, vref through its bond impedance and
+   decoupling, two flash steps from fresh samples) read 0.292 LSB at sf_cold
+   for a flash code of 0, where the held plates of the switched half are
+   kicked down with the top plate and recover through their pull-ups, and
+   0.249 LSB at ss_hot for a code of 2, where the C128 pull-down of the other
+   half is slow. The C256 and C128 pull-downs are now 1.5 times as wide (9
+   and 4.5 um) and the C64a to C16 pull-ups twice as wide as their groups'
+   share. The bench then read 0.047 LSB at sf_cold and 0.026 LSB at ss_hot,
+   and 0.014 to 0.049 LSB at the three sign-off corners. The comparison 9
+   trip at ff_hot, which earlier pull-down widths had moved (2.7), read
+   0.047 LSB at reltol 1e-5 and 0.209 LSB at reltol 1e-4 on the whole
+   reworked converter.
+
+5.5 Settling judged against the settled value
+   The staircase judged each comparison by how far the plates moved over the
+   2 ns before the firing edge, which under-reads a plate settling with a
+   time constant over about 3 ns. The error is now taken against the settled
+   value, extrapolated as a single exponential from the last samples. Two
+   versions failed on staircase waveforms and were changed before any CI
+   run. The first, on three samples, read solver creep of 0.01 LSB a
+   nanosecond at ff_hot and a turn of 0.012 LSB at ss_cold as tails that do
+   not shrink, and failed the cycle. Steps under 0.05 LSB a nanosecond are
+   now solver noise or creep, bounded by the last two steps. The second read
+   the vref loop's ring at comparison 1 of the crossed staircase at ss,
+   105 C (about 0.15 LSB, a 4 ns period) as a growing tail. A plate that
+   turns within the last 4 ns is now bounded by the farthest it stood from
+   its value at the firing edge. The worst errors of the staircase design
+   runs are 0.10 to 0.15 LSB at the sign-off corners, and 0.30 and 0.25 LSB
+   at sf_cold and ss_hot, where the ring's range is most of the figure.
 
 9 Model
 -------
