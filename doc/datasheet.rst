@@ -42,15 +42,16 @@ The block contains the cells below.
 ========================== ===================================================================
 Cell                       Function
 ========================== ===================================================================
-texsar_sampler             bootstrapped NMOS switch pair with a thick-oxide discharge path
+texsar_sampler             bootstrapped NMOS switch pair with thick-oxide control, whose top
+                           plates pre-track at vdda before the boost
 texsar_cdac                2 x 576 units of cap_mim_m3_1, 2 x 2 um, in binary groups with a
                            redundant C64, drawn as a common-centroid array
 texsar_drivers             2 x 10 bottom-plate inverters supplied from vref
 texsar_vref_decap          MOS decoupling on vref
-texsar_flash_comparator    bootstrapped slave switches, 2 x 18-unit threshold array, threshold
-                           drivers and a StrongARM latch, three in all
-texsar_comparator          dynamic integrating preamplifier with a PMOS input pair and a
-                           StrongARM latch
+texsar_flash_comparator    bootstrapped slave switches with thick-oxide control, 2 x 18-unit
+                           threshold array, threshold drivers and a StrongARM latch, three in all
+texsar_comparator          dynamic integrating preamplifier with a PMOS input pair on a
+                           self-biased tail that stops at the decision, and a StrongARM latch
 texsar_sequencer           synthesisable SAR sequencer with the flash bits and the redundancy
                            correction
 ========================== ===================================================================

@@ -508,3 +508,14 @@ on the schematic with the CDAC as its extraction.
    step, made with every load in place, and the weight bench's ratios. On
    the same transistor codes it then differs by at most 1 LSB (0.85804
    against 0.86288).
+
+9.3 Planted sampler fault voided the model's flash run
+   With the reworked sampler, the planted boost capacitor of 11 x 1.1 um
+   leaves the master gate below the top plate plus 0.9 V, so the flash
+   block run of the model found no master opening and ngspice reported an
+   error. The clean-clone CI run of 796d8cf therefore counted the fault as
+   not caught at tt and ss_cold (a void run is no catch), though ff_hot read
+   an SNDR of 19.11 dB. The model takes no slave timing, so its flash run no
+   longer measures the slave opening. With the fault, design runs of the
+   model bench give 23.76 dB at tt and 13.63 dB at ss_cold.
+

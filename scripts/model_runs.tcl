@@ -21,8 +21,17 @@ proc model_runs::queue {} {
         foreach group $groups { lappend weights weight_$side$group }
     }
     # Four bisection steps place each flash threshold to 4 mV, which is ample
-    # inside the redundancy's 117 mV, and take about half the run time.
-    block_runs::add flash          [block_runs::deck flash flash {"repeat 7" "repeat 4"}] \
+    # inside the redundancy's 117 mV, and take about half the run time. The
+    # model takes no slave timing, so the slave opening is not measured: a
+    # sampler whose gate never clears the top plate by 0.9 V would void the
+    # run for a figure the model does not use.
+    set slave_timing {meas tran master_open when master_drive=0.9 fall=1 td=20n
+meas tran slave_open  when slave_drive=0.9 fall=1 td=20n
+let value = (slave_open - master_open) * 1e9
+set slave_delay = "$&value"}
+    set flash_edits [list "repeat 7" "repeat 4" $slave_timing "" \
+        {echo "slave_delay_ns = $slave_delay"} ""]
+    block_runs::add flash          [block_runs::deck flash flash $flash_edits] \
         {error_high_mv error_zero_mv error_low_mv dac_step_v}
     block_runs::add sampling_error [block_runs::deck sampling_error sampling_error] \
         {sample_offset_mv sample_gain_error sample_c2_per_v sample_c3_per_v2 sample_delay_ps
