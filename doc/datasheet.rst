@@ -229,8 +229,8 @@ ff_hot     ff        1.98 V    105 C         low
 5.3 Characteristics
 ~~~~~~~~~~~~~~~~~~~
 
-The table below gives the figures of ``signoff run`` of both sign-off
-configurations on a clean clone of commit 4927e9e. Typical is the figure at tt,
+The table below gives the figures of ``signoff run`` of every sign-off
+configuration on a clean clone of commit cc708b1. Typical is the figure at tt,
 and minimum and maximum are the extremes over tt, ss_cold and ff_hot. Flash
 and offset figures are the worse end of mean +-3 sigma over 30 fixed-seed
 mismatch samples at each corner. In the source column, extracted array means
@@ -243,34 +243,35 @@ command.
 Parameter                                       Min        Typ        Max           Unit     Limit                  Source
 =============================================== ========== ========== ============= ======== ====================== =========================
 Staircase INL, 10 levels                        0.40       0.56       0.56          LSB      1.5 at tt, 3           extracted array
-Comparison cycle                                12.07      12.56      14.29         ns       16.7                   extracted array
-Conversion time                                 195.4      195.9      197.4         ns       200                    extracted array
+Comparison cycle                                12.54      13.22      14.59         ns       16.7                   extracted array
+Conversion time                                 195.9      196.5      197.8         ns       200                    extracted array
 Decisions against the top plates                0          0          0                      0 (project row)        extracted array
-Power, 5 MS/s, vdda and vref                               79.2                     uW       250 at tt              extracted array
-SNDR, 2.4 MHz at -1 dBFS                        59.81      60.43      60.77         dB       56 minimum             model
-SFDR, 2.4 MHz                                   82.06      83.64      84.23         dB       68 minimum (stretch)   model
-DNL over all codes, noise on                    0.164      0.173      0.409         LSB      0.5 (stretch)          model
-Model against transistor codes, staircase       0          1          1             LSB      2                      model against
+Power, 5 MS/s, vdda and vref                               81.3                     uW       250 at tt              extracted array
+SNDR, 2.4 MHz at -1 dBFS                        59.87      60.38      60.52         dB       56 minimum             model
+SFDR, 2.4 MHz                                   78.31      81.78      81.94         dB       68 minimum (stretch)   model
+DNL over all codes, noise on                    0.164      0.173      0.256         LSB      0.5 (stretch)          model
+Model against transistor codes, staircase       0          0          1             LSB      2                      model against
                                                                                                                     extracted array
-THD of the held samples, 2.4 MHz                -90.8      -85.9      -78.2         dB       -66 (project row)      extracted array
-Flash threshold error, -alpha vref / 2          -34.7      -33.1      -31.4         mV       +-60                   extracted array, mismatch
-Flash threshold error, zero                     -39.5      -37.9      37.9          mV       +-60                   extracted array, mismatch
-Flash threshold error, +alpha vref / 2          37.0       37.0       38.2          mV       +-60                   extracted array, mismatch
-Flash systematic error, -alpha vref / 2         -6.0       -5.4       -3.8          mV       +-15 (project row)     extracted array
-Flash systematic error, zero                    0.3        0.3        0.9           mV       +-15 (project row)     extracted array
-Flash systematic error, +alpha vref / 2         3.7        5.0        6.1           mV       +-15 (project row)     extracted array
-Slave opening after the master                  0.26       0.41       0.73          ns       0.2 to 1 (project row) extracted array
-Comparison 9 trip on the array                  0.015      0.017      0.142         LSB      0.25 (project row)     extracted array
-Comparator noise at 105 C, estimate from .noise 192        224        261           uV rms   500                    schematic
-Main comparator offset, comparison 9            18.3       18.3       19.5          mV       +-25 (project row)     schematic, mismatch
-Sampler device voltage                          1.69       1.86       2.04,         V        1.98 (project row)     schematic
-                                                                      not met
-Sampler device voltage, ss_cold at 1.98 V                             2.05,         V        1.98 (project row)     schematic
-                                                                      not met
-Slave bootstrap device voltage                  1.89       1.89       2.00,         V        1.98 (project row)     schematic
-                                                                      not met
-Slave bootstrap device voltage, ss_cold at                            2.10,         V        1.98 (project row)     schematic
-1.98 V                                                                not met
+THD of the held samples, 2.4 MHz                -86.8      -86.1      -72.8         dB       -66 (project row)      extracted array
+Flash threshold error, -alpha vref / 2          -39.4      -38.8      -38.8         mV       +-60                   extracted array, mismatch
+Flash threshold error, zero                     33.7       33.7       35.2          mV       +-60                   extracted array, mismatch
+Flash threshold error, +alpha vref / 2          27.3       29.3       32.2          mV       +-60                   extracted array, mismatch
+Flash systematic error, -alpha vref / 2         -7.4       -6.2       -5.2          mV       +-15 (project row)     extracted array
+Flash systematic error, zero                    0.6        0.8        2.0           mV       +-15 (project row)     extracted array
+Flash systematic error, +alpha vref / 2         7.2        7.7        8.5           mV       +-15 (project row)     extracted array
+Slave opening after the master                  0.34       0.46       0.74          ns       0.2 to 1 (project row) extracted array
+Comparison 9 trip on the array                  0.017      0.017      0.047         LSB      0.25 (project row)     extracted array
+Comparator noise at 105 C, estimate from .noise 206        232        270           uV rms   500                    schematic
+Main comparator offset, comparison 9            9.0        9.0        9.0           mV       +-25 (project row)     schematic, mismatch
+Main comparator offset drift, comparison 2 to 9 0.044      0.044      0.068         mV       +-0.45 (project row)   schematic, mismatch
+Preamplifier gain at the onset of regeneration  4.54       5.80       7.56                   6 (stretch), not met   schematic
+                                                                                             at tt and ff_hot
+Tail bias start-up after a 1 us supply ramp     0          0          18.1          ns       100 (project row)      schematic
+Sampler device voltage                          1.66       1.72       1.77          V        1.98 (project row)     schematic
+Sampler device voltage, ss_cold at 1.98 V                             1.81          V        1.98 (project row)     schematic
+Slave bootstrap device voltage                  1.83       1.83       1.84          V        1.98 (project row)     schematic
+Slave bootstrap device voltage, ss_cold at                            1.84          V        1.98 (project row)     schematic
+1.98 V
 CDAC group-weight error                         0.022      0.026      0.031         LSB      0.25 (project row)     extracted array
 Sequencer outputs unknown after reset                      0                                 0                      RTL in Icarus
 Sequencer bench failures around the model                  0                                 0                      RTL and model in Icarus
@@ -280,10 +281,17 @@ Hold slack, ff_100C_1v95, 5% derate                        0.224                
 =============================================== ========== ========== ============= ======== ====================== =========================
 
 The power row is specified at tt only. The device-voltage rows take the
-largest \|Vgs\|, \|Vgd\| or \|Vds\| of any 1.8 V device over ten sampler
-conversions or three flash conversions with inputs up to 1.6 V. The slack
-and violation rows are for the sequencer routed by the stock OpenROAD flow on
-sky130_fd_sc_hd.
+largest \|Vgs\|, \|Vgd\| or \|Vds\| of the 1.8 V devices of the sampler
+(switches and bottom-plate followers) over seven conversions, or of the
+slave switches and their followers over five flash conversions, with each
+input stepping between 0.3 and 1.6 V between samples and ``sample`` driven
+by a sky130_fd_sc_hd__buf_4 loaded as in the core. That buffer's own
+overshoot past its rails is 10 to 28 mV and is not part of the rows. The
+comparator noise adds in power the preamplifier over its integration, the
+reset kT/C of the integration nodes and the latch, the last two divided by
+the preamplifier gain. The main comparator's tail draws 7 to 10 uA of static
+bias current, which the power row counts. The slack and violation rows are
+for the sequencer routed by the stock OpenROAD flow on sky130_fd_sc_hd.
 
 6 Typical characteristics
 -------------------------
@@ -326,36 +334,21 @@ whether the curve comes from the model or from transistors.
 7 Rows not met
 --------------
 
-On commit 4927e9e the converter's configuration ends SIGNOFF OPEN with 26 of
-30 items of its spec check met, and the drawn array's configuration ends
-SIGNOFF PASS. The rows below are not met, and each stands in the
-configuration's pending list, so no release can be cut yet.
-
-=================================== ==========================================================================
-Row                                 State
-=================================== ==========================================================================
-sampler_device_voltage              2.04 V at ff_hot after three recorded attempts (Design failures,
-                                    section 1.3). The excess is edge spikes of 30 to 63 mV past the rails
-                                    on logic nodes, and the boosted path stays at or below 1.99 V.
-sampler_device_voltage_cold         2.05 V at ss_cold and 1.98 V, from the ringing of the sample line,
-                                    best 2.01 V after three recorded attempts (Design failures, 1.4)
-flash_slave_device_voltage          2.00 V at ff_hot, from overshoots past vdda on the hold and slave1
-                                    nodes, best 1.99 V after three recorded attempts (Design failures, 7.10)
-flash_slave_device_voltage_cold     2.10 V at ss_cold and 1.98 V on the slave switches, between the boosted
-                                    gate and the lagging flash plate, best 2.00 V after three recorded
-                                    attempts (Design failures, 7.11)
-=================================== ==========================================================================
+On commit cc708b1 every row of the converter's configuration is met at the
+three sign-off corners, and the drawn array's configuration ends SIGNOFF
+PASS. The stretch row on the preamplifier gain is printed as not met at tt
+(5.80) and ff_hot (4.54) against its target of 6. The configurations of the
+blocks still to be drawn end SIGNOFF OPEN, because each holds its row on the
+schematic until its layout exists.
 
 The model's comparator has no hysteresis term, because the trip bench takes
-about 5 minutes of CPU and does not fit the model bench. The trip that the
-bench measures is at most 0.142 LSB.
+about 7 minutes of CPU and does not fit the model bench. The trip that the
+bench measures is at most 0.047 LSB.
 
-Outside the three sign-off corners, the crossed corners add four open items
-(Crossed corners, section 4). At sf_cold and ss_hot the top plates still move
-by 2.04 and 1.02 LSB in the 2 ns before the firing edges of comparisons 1 and
-2, so the cycle-time rule of 0.5 LSB fails there although the codes stay
-right. The sampler reaches 2.050 and 2.052 V at sf and fs at -40 C and
-1.98 V, and the slave's boosted path reaches 2.053 V at ff, 105 C and 1.98 V
-with high R and C. The total top-plate parasitic is 4.26% of the array at
-ff_hot and up to 4.84% at the crossings, against the first-cut target of 4%,
-which narrows the full scale to +-0.933 V at ff_hot_lv.
+Outside the three sign-off corners, the crossed corners leave two open items
+(Crossed corners, section 4). At sf_cold and ss_hot every comparison settles
+within the cycle-time rule, but the plate error read against the settled
+value is 0.297 and 0.251 LSB against the drivers' first-cut target of
+0.25 LSB, most of it the range of the vref ring over the last 4 ns. The
+crossings were not run again for the total top-plate parasitic, which is
+3.48 to 4.86% of the array at the sign-off corners.

@@ -20,25 +20,26 @@ bench.
 Contribution                                 Budget   Budget   Measured
                                              (mV)     (LSB)
 ============================================ ======== ======== ===========================================================
-flash threshold error: offset, attenuation   60       32.6     worst of mean +- 3 sigma over 30 samples, -39.5 mV
-error and sampling skew                                        (zero at ff_hot), 38.2 mV (+aVref/2 at ff_hot) and
-                                                               -34.7 mV (-aVref/2 at ff_hot), extracted array
-main comparator offset                       25       13.6     19.5 mV at 3 sigma over 30 samples (comparison 9 at
-                                                               ff_hot), bench ``comparator_offset``, schematic
-DAC and reference settling at comparison 1   10       5.4      0.099 LSB (0.18 mV) of top-plate movement over the 2 ns
-                                                               before a firing edge (staircase at ff_hot; 0.093 LSB
-                                                               at tt, 0.078 LSB at ss_cold), extracted array
-comparator noise, 3 x 0.5 mV                 1.5      0.8      3 x 0.261 mV, bench ``noise`` at ff_hot and 105 C (an
-                                                               estimate from .noise), schematic
+flash threshold error: offset, attenuation   60       32.6     worst of mean +- 3 sigma over 30 samples, -39.4 mV
+error and sampling skew                                        (-aVref/2 at ff_hot), 35.2 mV (zero at ff_hot) and
+                                                               32.2 mV (+aVref/2 at ff_hot), extracted array
+main comparator offset                       25       13.6     9.04 mV at 3 sigma over 30 samples (comparison 9 at
+                                                               ss_cold), bench ``comparator_offset``, schematic
+DAC and reference settling at comparison 1   10       5.4      0.150 LSB (0.28 mV) of plate error against the settled
+                                                               value at a firing edge (staircase at ss_cold; 0.134
+                                                               LSB at tt, 0.111 LSB at ff_hot), extracted array
+comparator noise, 3 x 0.5 mV                 1.5      0.8      3 x 0.270 mV, bench ``noise`` at ff_hot and 105 C (an
+                                                               estimate from .noise with the reset kT/C and the
+                                                               latch), schematic
 margin                                       20.5     11.1
 total                                        117      64
 ============================================ ======== ======== ===========================================================
 
 The figures are from ``signoff run signoff/texsar.toml`` in ``.ci/run`` on a
-clean clone of commit 4927e9e, whose staircase runs with the routed delays
+clean clone of commit cc708b1, whose staircase runs with the routed delays
 of the sequencer's outputs. No line exceeds its budget. The measured worst
-cases add up to 60 mV (39.5 + 19.5 + 0.18 + 0.78 mV), which leaves 57 mV of
-the 117 mV region unused.
+cases add up to 49.5 mV (39.4 + 9.04 + 0.28 + 0.81 mV), which leaves 67 mV
+of the 117 mV region unused.
 
 2 SNDR
 ------
@@ -50,17 +51,17 @@ The table below gives the terms that the model holds.
 ================================== =========== =========== =========== ===========================
 Term                               tt          ss_cold     ff_hot      Source
 ================================== =========== =========== =========== ===========================
-comparator noise at the corner's   177 uV rms  116 uV rms  261 uV rms  bench ``noise`` at the
+comparator noise at the corner's   176 uV rms  113 uV rms  270 uV rms  bench ``noise`` at the
 own temperature                                                        corner's temperature
-THD of the held samples            -85.9 dB    -78.2 dB    -90.8 dB    bench ``sampling_error``
-SFDR of the model                  83.6 dB     82.1 dB     84.2 dB     model
-SNDR of the model                  60.43 dB    60.77 dB    59.81 dB    model
+THD of the held samples            -86.1 dB    -72.8 dB    -86.8 dB    bench ``sampling_error``
+SFDR of the model                  81.8 dB     78.3 dB     81.9 dB     model
+SNDR of the model                  60.38 dB    60.52 dB    59.87 dB    model
 ================================== =========== =========== =========== ===========================
 
 With 0.53 mV of quantisation noise and a signal of 0.59 V rms, quantisation
 alone allows 61.0 dB, and the comparator noise of ff_hot brings it to about
-60.1 dB. The model's 59.8 dB also holds the weight errors of the array and
-the sampling error. Distortion is 15 dB or more below the noise at every corner, so the
+60.0 dB. The model's 59.87 dB also holds the weight errors of the array and
+the sampling error. Distortion is 12 dB or more below the noise at every corner, so the
 budget's -66 dBc for distortion holds with margin. The plan's estimate of
 58 dB assumed 0.35 mV of comparator noise at every corner.
 
@@ -72,9 +73,10 @@ held apart from offset by the project rows ``flash_systematic_low``,
 ``_zero`` and ``_high`` (+-15 mV without mismatch). The threshold arrays
 have 14 fixed and 4 shift units a side, the count that makes the flash
 plate's parasitic fraction follow the extracted main array's. In the same
-run the outer thresholds sit within 6.1 mV of their places and the zero
-threshold within 0.93 mV at every corner, so the mismatch figures above are
-almost all offset. Before the bootstrapped slaves and the new count the
+run the outer thresholds sit within 8.5 mV of their places and the zero
+threshold within 2.0 mV at every corner, so the mismatch figures above are
+almost all offset. The reworked main comparator adds 27 to 41 fF to each
+top plate, which moved the outer thresholds outward by about 3 mV. Before the bootstrapped slaves and the new count the
 outer thresholds sat about 18 mV inside their places and the zero threshold
 20.6 mV off at ss_cold (Design failures, section 7).
 

@@ -51,8 +51,8 @@ built layout.
 
 ## 2 Results
 
-The table below gives the figures of one sign-off run, `signoff run` of both
-configurations in `.ci/run` on a clean clone of commit 4927e9e. The converter
+The table below gives the figures of one sign-off run, `signoff run` of every
+configuration in `.ci/run` on a clean clone of commit cc708b1. The converter
 rows simulate the schematic blocks with the CDAC as its Magic extraction
 (source "extracted array"), and the block rows the schematic of that block
 alone. Model rows come from the real-number model with the parameters of
@@ -62,69 +62,70 @@ samples a corner.
 
 | Parameter | tt | ss_cold | ff_hot | Limit | Source |
 |---|---|---|---|---|---|
-| staircase INL, 10 levels | 0.56 LSB | 0.40 LSB | 0.43 LSB | 1.5 LSB at tt, 3 LSB | extracted array |
-| comparison cycle | 12.56 ns | 14.29 ns | 12.07 ns | 16.7 ns | extracted array |
-| conversion | 195.9 ns | 197.4 ns | 195.4 ns | 200 ns | extracted array |
+| staircase INL, 10 levels | 0.56 LSB | 0.56 LSB | 0.40 LSB | 1.5 LSB at tt, 3 LSB | extracted array |
+| comparison cycle | 13.22 ns | 14.59 ns | 12.54 ns | 16.7 ns | extracted array |
+| conversion | 196.5 ns | 197.8 ns | 195.9 ns | 200 ns | extracted array |
 | decisions against the top plates | 0 | 0 | 0 | 0 (project row) | extracted array |
-| power, 5 MS/s | 79.2 uW | | | 250 uW at tt | extracted array |
-| SNDR, 2.4 MHz at -1 dBFS | 60.43 dB | 60.77 dB | 59.81 dB | 56 dB | model |
-| SFDR, 2.4 MHz (stretch) | 83.64 dB | 82.06 dB | 84.23 dB | 68 dB | model |
-| DNL, noise on (stretch) | 0.173 LSB | 0.164 LSB | 0.409 LSB | 0.5 LSB | model |
-| model against transistor codes, staircase | 1 LSB | 1 LSB | 0 LSB | 2 LSB | model and extracted array |
-| THD of the held samples, 2.4 MHz | -85.9 dB | -78.2 dB | -90.8 dB | -66 dB (project row) | extracted array |
-| flash error, -aVref/2 | -33.1 mV | -31.4 mV | -34.7 mV | +-60 mV | extracted array, mismatch |
-| flash error, zero | -37.9 mV | 37.9 mV | -39.5 mV | +-60 mV | extracted array, mismatch |
-| flash error, +aVref/2 | 37.0 mV | 37.3 mV | 38.2 mV | +-60 mV | extracted array, mismatch |
-| flash systematic error, -aVref/2, zero, +aVref/2 | -5.4, 0.3, 5.0 mV | -3.8, 0.9, 3.7 mV | -6.0, 0.5, 6.1 mV | +-15 mV (project rows) | extracted array |
-| slave opening after the master | 0.41 ns | 0.73 ns | 0.26 ns | 0.2 to 1 ns (project row) | extracted array |
-| comparison 9 trip on the array | 0.017 LSB | 0.015 LSB | 0.142 LSB | 0.25 LSB (project row) | extracted array |
-| comparator noise at 105 C (estimate from .noise) | 224 uV rms | 192 uV rms | 261 uV rms | 500 uV rms | schematic |
-| main comparator offset, comparison 9 | 18.3 mV | 18.7 mV | 19.5 mV | +-25 mV (project row) | schematic, mismatch |
-| sampler device voltage | 1.86 V | 1.69 V | 2.04 V (not met) | 1.98 V (project row) | schematic |
-| sampler device voltage at 1.98 V | | 2.05 V (not met) | | 1.98 V (project row) | schematic |
-| slave bootstrap device voltage | 1.89 V | 1.91 V | 2.00 V (not met) | 1.98 V (project row) | schematic |
-| slave bootstrap device voltage at 1.98 V | | 2.10 V (not met) | | 1.98 V (project row) | schematic |
+| power, 5 MS/s | 81.3 uW | | | 250 uW at tt | extracted array |
+| SNDR, 2.4 MHz at -1 dBFS | 60.38 dB | 60.52 dB | 59.87 dB | 56 dB | model |
+| SFDR, 2.4 MHz (stretch) | 81.78 dB | 78.31 dB | 81.94 dB | 68 dB | model |
+| DNL, noise on (stretch) | 0.173 LSB | 0.164 LSB | 0.256 LSB | 0.5 LSB | model |
+| model against transistor codes, staircase | 0 LSB | 1 LSB | 1 LSB | 2 LSB | model and extracted array |
+| THD of the held samples, 2.4 MHz | -86.1 dB | -72.8 dB | -86.8 dB | -66 dB (project row) | extracted array |
+| flash error, -aVref/2 | -38.8 mV | -39.1 mV | -39.4 mV | +-60 mV | extracted array, mismatch |
+| flash error, zero | 33.7 mV | 34.5 mV | 35.2 mV | +-60 mV | extracted array, mismatch |
+| flash error, +aVref/2 | 29.3 mV | 27.3 mV | 32.2 mV | +-60 mV | extracted array, mismatch |
+| flash systematic error, -aVref/2, zero, +aVref/2 | -6.2, 0.8, 7.7 mV | -5.2, 2.0, 7.2 mV | -7.4, 0.6, 8.5 mV | +-15 mV (project rows) | extracted array |
+| slave opening after the master | 0.46 ns | 0.74 ns | 0.34 ns | 0.2 to 1 ns (project row) | extracted array |
+| comparison 9 trip on the array | 0.017 LSB | 0.018 LSB | 0.047 LSB | 0.25 LSB (project row) | extracted array |
+| comparator noise at 105 C (estimate from .noise: preamplifier, reset kT/C and latch) | 232 uV rms | 206 uV rms | 270 uV rms | 500 uV rms | schematic |
+| main comparator offset, comparison 9 | 9.0 mV | 9.0 mV | 9.0 mV | +-25 mV (project row) | schematic, mismatch |
+| main comparator offset drift, comparison 2 to 9 | 0.044 mV | 0.048 mV | 0.068 mV | +-0.45 mV (project row) | schematic, mismatch |
+| preamplifier gain at the onset of regeneration (stretch) | 5.80 | 7.56 | 4.54 | 6 (project row) | schematic |
+| tail bias start-up after the supply ramp | 0 ns | 18.1 ns | 0 ns | 100 ns (project row) | schematic |
+| sampler device voltage, inputs stepping 0.3 to 1.6 V | 1.72 V | 1.66 V | 1.77 V | 1.98 V (project row) | schematic |
+| sampler device voltage at 1.98 V | | 1.81 V | | 1.98 V (project row) | schematic |
+| slave bootstrap device voltage, inputs stepping | 1.83 V | 1.84 V | 1.83 V | 1.98 V (project row) | schematic |
+| slave bootstrap device voltage at 1.98 V | | 1.84 V | | 1.98 V (project row) | schematic |
 | CDAC group-weight error | 0.026 LSB | 0.022 LSB | 0.031 LSB | 0.25 LSB (project row) | extracted array |
 | sequencer bench around the model, failed checks | 0 | | | 0 | RTL and model in Icarus |
 | sequencer outputs unknown after reset | 0 | | | 0 | RTL in Icarus |
 | routed sequencer violations | 0 | | | 0 | flow |
 | setup slack at ss_n40C_1v60, hold slack at ff_100C_1v95, 5% derate | 0.045 ns, 0.224 ns | | | 0 ns | flow |
 
-`texsar_cdac.toml` ended SIGNOFF PASS, with DRC and LVS clean, the
-extraction, the weight row and the planted wrong-group fault caught by LVS.
-The drawn array is 224 x 125 um (27,995 um2). `texsar.toml` ended SIGNOFF
-OPEN with 26 of 30 items of its spec check met. The four not met are the
-device-voltage rows of the sampler and of the flash slave bootstraps at
-ff_hot and at ss_cold with 1.98 V, each in `signoff/pending` with its
-reason and its attempts. All four planted faults of the configuration were
-caught: the preamplifier pair with W and L exchanged by the noise row, the
-flash threshold array that switches 3 units by `flash_systematic_high`, the
-sampler's bootstrap capacitor drawn 16 x 1.6 um by the model's `sndr`, and
-the sequencer's code offset of 32 by `logic_bench`. The run took 38.7
-minutes on 8 cores in all: the spec check of `texsar.toml` 35.4 minutes,
-its faults 2.3 minutes, `texsar_cdac.toml` under a minute, and the project
-tests (109 passed, 0 failed) a few seconds. Within it the model bench took
-70 to 74 s a corner and the flow routed the sequencer in 4.1 minutes.
+The configurations of the blocks still to be drawn hold one row each on the
+schematic of that block alone. The table below gives their figures from the
+same run. Each ends SIGNOFF OPEN, because a row on a block without a layout
+stands in `signoff/pending` until the block is drawn.
+
+| Configuration | Row | tt | ss_cold | ff_hot | Limit |
+|---|---|---|---|---|---|
+| texsar_sampler.toml | settling after a full-scale step | RESULT_SAMPLER | | | 0.25 LSB |
+| texsar_comparator.toml | decision at 0.9 mV | RESULT_COMPARATOR | | | 4 ns |
+| texsar_flash_comparator.toml | decision at 5 mV, 0.85 V common mode | RESULT_FLASH | | | 5 ns |
+| texsar_drivers.toml | plate error after the flash step | RESULT_DRIVERS | | | 0.25 LSB |
+| texsar_vref_decap.toml | decoupling capacitance | RESULT_DECAP | | | 200 pF minimum |
+| texsar_core.toml | difference of the C256 steps of the halves | RESULT_CORE | | | 0.25 LSB |
+
+RESULT_SUMMARY
 
 The release bars were run once, `signoff run signoff/texsar.toml --release`
-on the same clone. It ended SIGNOFF FAIL, not signed off: at a release no
-row may stand open, and the same four device-voltage rows failed with the
-same figures (26 of 30 items of the spec check met, all 4 faults caught).
-These rows stay open until the edge spikes past the rails are mended (Design
-failures, sections 1.3, 7.10 and 7.11), so no release of texsar can be cut
-yet.
+on another clean clone of the same commit. RESULT_RELEASE
 
-The preamplifier fault moves the model's SNDR only from 59.81 to 56.39 dB
-at ff_hot, so the model's planted fault is the sampler slip (Design review,
-R15). The model's comparator has no hysteresis term yet, because the trip
-bench does not fit the model bench's 2 minutes, and the flash bench's
-slow-ramp agreement run is not built. Both stand in `signoff/pending` with
-the crossed-corner cases of `doc/crossed_corners.rst`.
+The preamplifier gain of 6 at the onset of regeneration is the design
+target of the reworked main comparator and is printed as a stretch row. It
+is met at ss_cold, and reaches 5.80 at tt and 4.54 at ff_hot (Design
+failures, section 2.8). The offset drift from comparison 2 to comparison 9,
+which that gain was to hold down, is 0.068 mV at 3 sigma against 0.45 mV.
+The model's comparator has no hysteresis term yet, because the trip bench
+does not fit the model bench's 2 minutes, and the flash bench's slow-ramp
+agreement run is not built. Both stand in `signoff/pending` with the
+crossed-corner cases of `doc/crossed_corners.rst` and the device-voltage
+findings of the two comparators, which no row holds yet.
 
 The datasheet, `doc/datasheet.rst`, gives the pins, timing and electrical
-characteristics with the plots of the same run. `doc/` also holds the design
-review, the error budget, the design failures met so far and the crossed
-corners.
+characteristics. `doc/` also holds the design review, the error budget, the
+design failures met so far and the crossed corners.
 
 ## 3 Use
 
