@@ -94,23 +94,44 @@ samples a corner.
 | setup slack at ss_n40C_1v60, hold slack at ff_100C_1v95, 5% derate | 0.045 ns, 0.224 ns | | | 0 ns | flow |
 
 The configurations of the blocks still to be drawn hold one row each on the
-schematic of that block alone. The table below gives their figures from the
-same run. Each ends SIGNOFF OPEN, because a row on a block without a layout
-stands in `signoff/pending` until the block is drawn.
+schematic of that block alone. The table below gives their figures. The
+comparator, flash slice, drivers and core rows are from the same run. In
+that run the sampler's configuration stopped with an error, because its
+settling bench loads the sample line with the three flash slices and the
+configuration did not list them. It was mended in d40567b, and the sampler
+and decoupling rows are from `signoff run` of those two configurations on
+that commit. Each configuration ends SIGNOFF OPEN, because a row on a block
+without a layout stands in `signoff/pending` until the block is drawn.
 
 | Configuration | Row | tt | ss_cold | ff_hot | Limit |
 |---|---|---|---|---|---|
-| texsar_sampler.toml | settling after a full-scale step | RESULT_SAMPLER | | | 0.25 LSB |
-| texsar_comparator.toml | decision at 0.9 mV | RESULT_COMPARATOR | | | 4 ns |
-| texsar_flash_comparator.toml | decision at 5 mV, 0.85 V common mode | RESULT_FLASH | | | 5 ns |
-| texsar_drivers.toml | plate error after the flash step | RESULT_DRIVERS | | | 0.25 LSB |
-| texsar_vref_decap.toml | decoupling capacitance | RESULT_DECAP | | | 200 pF minimum |
-| texsar_core.toml | difference of the C256 steps of the halves | RESULT_CORE | | | 0.25 LSB |
+| texsar_sampler.toml | settling after a full-scale step | 0.024 LSB | 0.014 LSB | 0.025 LSB | 0.25 LSB |
+| texsar_comparator.toml | decision at 0.9 mV | 2.27 ns | 3.63 ns | 1.63 ns | 4 ns |
+| texsar_flash_comparator.toml | decision at 5 mV, 0.85 V common mode | 1.01 ns | 1.77 ns | 0.82 ns | 5 ns |
+| texsar_drivers.toml | plate error after the flash step | 0.049 LSB | 0.014 LSB | 0.030 LSB | 0.25 LSB |
+| texsar_vref_decap.toml | decoupling capacitance | 207.6 pF | 208.9 pF | 206.2 pF | 200 pF minimum |
+| texsar_core.toml | difference of the C256 steps of the halves | 0.000 LSB | 0.000 LSB | 0.010 LSB | 0.25 LSB |
 
-RESULT_SUMMARY
+`texsar.toml` ended SIGNOFF PASS: 33 of 33 items of its spec check met,
+nothing open, and all four planted faults caught (the preamplifier pair with
+W and L exchanged by the noise row, the flash threshold array that switches
+3 units by `flash_systematic_high`, the sampler's bootstrap capacitor drawn
+11 x 1.1 um by the model's `sndr`, and the sequencer's code offset of 32 by
+`logic_bench`). `texsar_cdac.toml` ended SIGNOFF PASS, with DRC and LVS
+clean, the extraction, the weight row and the planted wrong-group fault
+caught by LVS. The drawn array is 224 x 125 um (27,995 um2). On 8 cores the
+spec check of `texsar.toml` took 34.7 minutes and its faults 2.9 minutes,
+`texsar_cdac.toml` under a minute, and each block configuration under a
+minute. Within it each staircase took about 24 minutes, the model bench
+about 2 minutes a corner and the trip bench about 7.5 minutes a corner.
 
-The release bars were run once, `signoff run signoff/texsar.toml --release`
-on another clean clone of the same commit. RESULT_RELEASE
+The release bars, `signoff run signoff/texsar.toml --release`, were not run
+to their verdict on this design. A run on another clean clone of cc708b1 was
+started at low priority beside CI and was stopped unfinished when the
+sampler configuration needed its mend. The release bars add to the run above
+only the rule that nothing stands open, and in that run nothing of
+`texsar.toml` stood open. Until such a run ends SIGNOFF PASS, no release of
+texsar is signed off.
 
 The preamplifier gain of 6 at the onset of regeneration is the design
 target of the reworked main comparator and is printed as a stretch row. It
