@@ -10,7 +10,7 @@
 * hold turns the pass devices off and discharges the boosted gates. late
 * follows two stages on, so the bottom plates are pulled down only once the
 * gates are low, and are released only once the gates carry the first boost.
-xd1n  slave1 sample vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ three stages open the slave 0.25 to 0.76 ns after the master
+xd1n  slave1 sample vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ three stages open the slave 0.34 to 0.74 ns after the master
 xd1p  slave1 sample vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1.0  l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58
 xd2n  slave2 slave1 vssa   vssa   sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xd2p  slave2 slave1 vdda   vdda   sky130_fd_pr__pfet_g5v0d10v5 w=1.0  l=0.5 ad=0.29   as=0.29   pd=2.58 ps=2.58
@@ -54,8 +54,10 @@ xtpn shiftn platen vref vref sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * threshold array
 * The units on fp must total N = 18 (1 + Cp / 576 Cu) - Cf / Cu, with Cp the
 * parasitic of the main top plate and Cf that of fp, so that the thresholds
-* follow the main array's attenuation. The extracted array asks for 18.15 to
-* 18.24 over the corners, the schematic array with its 60 fF estimate 17.8.
+* follow the main array's attenuation. The extracted array with the earlier
+* main comparator asked for 18.15 to 18.24 over the corners. The reworked
+* comparator's 27 to 41 fF a side asks for more, and the count is chosen
+* again on the drawn core.
 xcsp fp shiftp sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=4  mult=4   $ shift units, 4 of 18 give 8/18 of vref differentially
 xcfp fp vref   sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=14 mult=14
 xcsn fn shiftn sky130_fd_pr__cap_mim_m3_1 w=2.0 l=2.0 m=4  mult=4
