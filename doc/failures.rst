@@ -519,3 +519,15 @@ on the schematic with the CDAC as its extraction.
    longer measures the slave opening. With the fault, design runs of the
    model bench give 23.76 dB at tt and 13.63 dB at ss_cold.
 
+10 Planted faults
+-----------------
+
+10.1 Planted flash fault no longer applied
+   A comment above the flash slice's threshold array was rewritten after
+   the clean-clone run of d40567b, inside the three context lines of the
+   planted flash_three_units patch. The project's CI run of 18cfaa3 then
+   ended SIGNOFF FAIL on texsar.toml: the patch exited with 1 (hunk
+   failed), so the fault was not planted and could not be caught. The
+   patch is made again against the present schematic; every planted patch
+   of tests/faults and the diagnostic early_slave patch were dry-run on a
+   copy of the tree and apply.
