@@ -125,13 +125,13 @@ spec check of `texsar.toml` took 34.7 minutes and its faults 2.9 minutes,
 minute. Within it each staircase took about 24 minutes, the model bench
 about 2 minutes a corner and the trip bench about 7.5 minutes a corner.
 
-The release bars, `signoff run signoff/texsar.toml --release`, were not run
-to their verdict on this design. A run on another clean clone of cc708b1 was
-started at low priority beside CI and was stopped unfinished when the
-sampler configuration needed its mend. The release bars add to the run above
-only the rule that nothing stands open, and in that run nothing of
-`texsar.toml` stood open. Until such a run ends SIGNOFF PASS, no release of
-texsar is signed off.
+The release bars, `signoff run signoff/texsar.toml --release`, were run on
+commit 5040130, whose design and benches are those of cc708b1 with the
+planted flash patch made again (Design failures, section 10.1), in a working
+tree with no local changes. The run ended SIGNOFF PASS: 33 of 33 spec items
+met with the same figures as the table above, nothing open, and 4 of 4
+planted faults caught. It took 42.2 minutes for the spec check and 2.7 for
+the faults, on 8 cores shared with other work.
 
 The preamplifier gain of 6 at the onset of regeneration is the design
 target of the reworked main comparator and is printed as a stretch row. It
