@@ -337,8 +337,9 @@ whether the curve comes from the model or from transistors.
 On commit cc708b1 every row of the converter's configuration is met at the
 three sign-off corners, and the drawn array's configuration ends SIGNOFF
 PASS. The release run of the converter's configuration on commit 5040130,
-the same design, ended SIGNOFF PASS with nothing open. The stretch row on the preamplifier gain is printed as not met at tt
-(5.80) and ff_hot (4.54) against its target of 6. The configurations of the
+the same design, ended SIGNOFF PASS with nothing open. The stretch row on
+the preamplifier gain is printed as not met at tt (5.80) and ff_hot (4.54)
+against its target of 6. The configurations of the
 blocks still to be drawn end SIGNOFF OPEN, because each holds its row on the
 schematic until its layout exists.
 
